@@ -1,0 +1,1 @@
+"""bakline measurements"""
