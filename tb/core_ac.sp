@@ -1,6 +1,7 @@
 bakline core headroom and small-signal loop gain at band code 4
 
 * whole macro, held at its operating point by a choke across the tank nodes
+.include design/bakline.sp
 Xdut vdd 0 iref en band2 band1 band0 line_p line_n outp outn bakline
 Lchoke line_p line_n 1u
 Idrive line_n line_p dc 0 ac 1

@@ -1,0 +1,36 @@
+bakline enable toggled high, low and high at band code 4
+
+* device under test and its tank
+.include design/bakline.sp
+Xdut vdd 0 iref en band2 band1 band0 line_p line_n outp outn bakline
+Xline line_p line_n line_q5
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+
+* enable high at 1 ns, low at 16 ns, high again at 24 ns, band code 4
+Ven en_source 0 pwl(0 0 1n 0 1.05n {vdd} 16n {vdd} 16.05n 0 24n 0 24.05n {vdd})
+Ren en_source en 1k
+Vband2 band2_source 0 {vdd}
+Rband2 band2_source band2 1k
+Vband1 band1_source 0 0
+Rband1 band1_source band1 1k
+Vband0 band0_source 0 0
+Rband0 band0_source band0 1k
+
+* 50 ohm loads
+Rloadp outp 0 50
+Rloadn outn 0 50
+
+* differential kick from the tank's own thermal noise, seeded
+Ikick line_p line_n dc 0 trrandom(2 10p 0 2u)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(line_p) v(line_n) v(en)
+tran 2p 48n 0 2p
+write enable.raw v(line_p) v(line_n) v(en)
+.endc
+.end
