@@ -36,7 +36,7 @@ def plot(raw_path, png_path):
     lower.set_ylabel("differential (dB)")
 
     figure.tight_layout()
-    figure.savefig(png_path, dpi=90)
+    figure.savefig(png_path, dpi=72)
     print(f"plot: wrote {png_path}", file=sys.stderr)
 
 

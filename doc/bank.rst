@@ -36,7 +36,7 @@ Sizes
 ==================  =============================================  ====================
 Device              Size                                           Count per node
 ==================  =============================================  ====================
-fixed MIM           cap_cmim w=20u l=19.9u (600 fF at tt)          1
+fixed MIM           cap_cmim w=20u l=16.55u (497 fF at tt)         1
 unit MIM            cap_cmim w=6.3u l=6.31u (60.6 fF at tt)        7
 unit switch         sg13_lv_nmos w=9.45u l=0.13u ng=9              7 (shared by xp, xn)
 plate pull          rppd w=0.5u l=20u (about 10 kohm)              3
@@ -67,7 +67,8 @@ that holds the PDK's .spiceinit with PDK_ROOT and PDK set.
 Results
 -------
 
-Every figure below comes from one run of ``tb/bank_branch.sp`` on the schematic at each corner,
+Every figure below comes from one run of ``tb/bank_branch.sp`` on the schematic at each corner
+(``make design-benches``),
 with ngspice 45 and these PDK corners: tt (mos_tt, res_typ, cap_typ, 27 C, 1.2 V), ss_cold (mos_ss,
 res_wcs, cap_wcs, -20 C, 1.08 V), ff_cold (mos_ff, res_bcs, cap_bcs, -20 C, 1.32 V) and ss_hot
 (mos_ss, res_wcs, cap_wcs, 85 C, 1.08 V). Capacitance is per node against the odd-mode virtual
@@ -77,10 +78,10 @@ ground.
 Figure                                 tt       ss_cold  ff_cold  ss_hot
 =====================================  =======  =======  =======  =======
 unit step, fF (code 0 to 7, over 7)    55.24    60.67    49.64    60.43
-bank at code 0, fF                     1022.1   1120.9   921.8    1119.7
-bank at code 4, fF                     800.5    877.6    722.6    877.3
-bank at code 7, fF                     635.4    696.2    574.3    696.6
-bank Q at code 4                       49.0     39.0     60.1     34.6
+bank at code 0, fF                     921.3    1010.1   831.1    1008.8
+bank at code 4, fF                     699.7    766.8    631.9    766.4
+bank at code 7, fF                     534.7    585.4    483.6    585.8
+bank Q at code 4                       43.3     34.4     53.3     30.5
 1-unit branch, on-state Q              13.76    10.22    18.82    8.85
 2-unit branch, on-state Q              13.73    10.20    18.79    8.83
 4-unit branch, on-state Q              13.72    10.19    18.77    8.82

@@ -53,8 +53,16 @@ the core devices spend more of each cycle in triode. The spread of band_above be
 ff_cold is 17.5%, and meeting both rows needs it below about 11%.
 
 Attempt 1 (the plan's unit, r = 0.0552 at tt) gave the figures above. Moving the unit alone cannot
-meet both rows, because a unit large enough for 8% at ff_cold gives a step near 3.2% at ss. The
-fix planned in the architecture is a unit that tracks the node (its MIM in series with a MOS
+meet both rows, because a unit large enough for 8% at ff_cold gives a step near 3.2% at ss.
+
+Attempt 2 tested whether the large amplitude at ff_cold causes the extra compression. With the tail
+at 3.0 mA the ff_cold amplitude fell from 1.06 V to 0.94 V, but band_above at ff_cold moved only
+from 7.58% to 7.61%, and band_step at ss_hot went from 3.015% to 3.023%. The amplitude is not the
+lever, so the tail went back to 4.0 mA. The compression more likely comes from the harmonic
+currents of the core, whose effect on frequency grows with the tank impedance at 3 f0 and so with
+the code.
+
+The fix planned in the architecture is a unit that tracks the node (its MIM in series with a MOS
 capacitor that carries the node's non-MIM share), which needs its own review. Both rows stay in
 ``signoff/pending`` with their figures.
 
