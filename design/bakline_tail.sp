@@ -10,9 +10,9 @@ XMTAIL tailm nbias vss vss sg13_lv_nmos w=160u l=0.3u ng=80  ; 40 times the refe
 XMEN tail en tailm vss sg13_lv_nmos w=108u l=0.13u ng=36     ; about 8 ohm on, 30 mV at 4.0 mA
 
 * PMOS copy of the reference for the replica
-XMNP pbias nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2
-XMPD pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
-XMPM ngate pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
+XMNP pbias nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2     ; copy of the reference, 100 uA
+XMPD pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4     ; PMOS diode at 100 uA, long for matching
+XMPM ngate pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4     ; 100 uA into the replica
 
 * replica of one core NMOS at its current density
 XMREP ngate ngate reps vss sg13_lv_nmos w=1.8u l=0.13u ng=1  ; 36 um / 20, 100 uA against 2 mA
