@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bakline.toml
 STAMP := build/.deps
 
-.PHONY: all deps osc test pytest signoff lines design-benches crossings clean
+.PHONY: all deps osc test pytest signoff lines design-benches clean
 
 all: osc
 

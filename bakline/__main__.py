@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-from bakline import measure, raw
+from bakline import enable, measure, raw
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
             "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -61,6 +61,15 @@ def run_lowq(args):
     return measure.lowq(path, args.tstop, vdd)
 
 
+def run_enable(args):
+    path = os.path.join(folder(args), "enable.raw")
+    vdd = setting(args.vdd, "SIGNOFF_VDD", "supply voltage")
+    progress(args, f"reading {path}, stop {args.tstop * 1e9:g} ns, vdd {vdd:g} V")
+    first, second = enable.startups(path, vdd, args.tstop)
+    return {"startup_first_ns": first * 1e9, "startup_second_ns": second * 1e9,
+            "startup_change_ns": (second - first) * 1e9}
+
+
 def run_push(args):
     base = folder(args)
     low = setting(args.vdd_low, "SIGNOFF_VDD_LOW", "vdd_low")
@@ -78,7 +87,7 @@ def parser():
 
     # Add one command per bench
     for name, stop, action in (("osc", "40n", run_osc), ("lowq", "40n", run_lowq),
-                               ("push", "30n", run_push)):
+                               ("push", "30n", run_push), ("enable", "48n", run_enable)):
         bench = benches.add_parser(name)
         bench.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
         bench.add_argument("--tstop", type=spice_number, default=spice_number(stop),
