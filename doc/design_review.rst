@@ -39,8 +39,10 @@ Findings on the plan
      - Non-MIM share held to 20% of the 1.0 pF node, r centred at 0.0552, a tracking unit as the
        fallback.
      - ``band`` at every corner (exists) and the non-MIM share from ``core_ac`` and
-       ``bank_branch`` (exist). The share is 31% and band_above and band_step are missed; both
-       stay in ``signoff/pending``.
+       ``bank_branch`` (exist). The share is 31% and band_above and band_step are missed after
+       three attempts. A second cause, the fall of frequency with amplitude, which spans 0.57 V
+       to 1.06 V across the corners, is described in ``doc/failures.rst``. Both rows stay in
+       ``signoff/pending``.
    * - R4
      - Switches sized for an on-state Q of 40 leave a junction residue of 0.5 to 0.8 of the MIM.
      - high
@@ -112,4 +114,6 @@ Changes since the review
 The core was sized up to reach the loop gain of R2 at ss_hot. It now takes 4.0 mA against the
 planned 2.0 mA to 3.0 mA and adds 235 fF per node against 150 fF, so the non-MIM share of the node
 is 31% against 20%. This change of budget has not been reviewed yet and is listed in
-``signoff/pending``.
+``signoff/pending``. The band attempts also found that the spread of amplitude across the corners
+closes the band window, which the plan did not budget. The amplitude control that would fix it is
+a change of architecture and needs a review before it is built.

@@ -48,23 +48,46 @@ against 3%. The node at code 4 is 31% non-MIM (core 235 fF, buffers 28 fF, switc
 wiring 20 fF of 983 fF at tt), so the ±10% MIM corners move the unit step more than the node and
 shift r by -3.8% at ff_cold and +2.4% at ss. The small-signal node capacitance from ``core_ac``
 puts the band at 8.35% above at ff_cold and 9.15% at ss_cold. The transient compresses the top
-codes further, most at ff_cold (to 7.58%), because the amplitude there is 1.03 V differential and
-the core devices spend more of each cycle in triode. The spread of band_above between ss and
+codes further, most at ff_cold (to 7.58%), where the amplitude is largest (1.06 V differential,
+see attempt 3). The spread of band_above between ss and
 ff_cold is 17.5%, and meeting both rows needs it below about 11%.
 
 Attempt 1 (the plan's unit, r = 0.0552 at tt) gave the figures above. Moving the unit alone cannot
 meet both rows, because a unit large enough for 8% at ff_cold gives a step near 3.2% at ss.
 
-Attempt 2 tested whether the large amplitude at ff_cold causes the extra compression. With the tail
-at 3.0 mA the ff_cold amplitude fell from 1.06 V to 0.94 V, but band_above at ff_cold moved only
-from 7.58% to 7.61%, and band_step at ss_hot went from 3.015% to 3.023%. The amplitude is not the
-lever, so the tail went back to 4.0 mA. The compression more likely comes from the harmonic
-currents of the core, whose effect on frequency grows with the tank impedance at 3 f0 and so with
-the code.
+Attempt 2 lowered the tail to 3.0 mA. The ff_cold amplitude fell from 1.06 V to 0.94 V, but
+band_above at ff_cold moved only from 7.58% to 7.61%, and band_step at ss_hot went from 3.015% to
+3.023%, so the tail went back to 4.0 mA. Attempt 3 showed that this single point was misleading.
 
-The fix planned in the architecture is a unit that tracks the node (its MIM in series with a MOS
-capacitor that carries the node's non-MIM share), which needs its own review. Both rows stay in
-``signoff/pending`` with their figures.
+Attempt 3 swept the bench reference, and so the tail and sink currents, at the unit of attempt 1
+(``band`` and ``osc`` on the schematic, iref edited in a copy of the testbenches):
+
+============  =================  ==================  ==================  ===================
+iref          amplitude, tt      band_above ff_cold  band_step ss_hot    worst other row
+============  =================  ==================  ==================  ===================
+100 uA        0.88 V, 5.200 GHz  7.58% (1.06 V)      3.015% (0.57 V)     none missed
+70 uA         0.77 V, 5.249 GHz  7.77% (0.91 V)      3.040% (0.51 V)     pout -15.9 dBm
+50 uA         0.57 V, 5.276 GHz  8.28% (0.70 V)      no start in 30 ns   pout -20.2 dBm
+============  =================  ==================  ==================  ===================
+
+The frequency falls as the amplitude grows, by about 4.7% per volt of differential amplitude at tt.
+The most likely cause is the large-signal capacitance of the core devices, which rises as they
+swing into triode, but no run has yet separated it from the other nonlinear parts of the node.
+That capacitance does not follow the MIM, so it widens the non-MIM share at large amplitude and
+compresses the band. At the same tail current the amplitude spans 0.57 V at ss_hot (1.08 V,
+slow devices) to 1.06 V at ff_cold (1.32 V, fast devices). A lower current moves both
+rows the same way and cannot close the window: band_step at ss rises as band_above at ff_cold does.
+The rows need the spread of amplitude across corners to shrink. Held near 0.6 V to 0.7 V at every
+corner, the figures above give band_above of 8.28% at ff_cold against a 3.015% step at ss_hot, a
+ratio that leaves room to centre the unit between both limits.
+
+A mirror from a fixed bench current cannot lower the tail at the fast, high-supply corner. A supply-
+dependent tail is ruled out by pushing, because at 38 MHz to 41 MHz per mA (tt) a tail that halves
+over the supply range would push the frequency by about 300 MHz/V against 150 MHz/V. The fix in view
+is an amplitude control that sets the tail from the tank amplitude, which changes the architecture
+and needs a design review before it is built. The tracking unit of the architecture follows only the
+MOS capacitance corners, not this amplitude term, so on its own it is not expected to close the
+window. Both rows stay in ``signoff/pending`` with their figures from attempt 1.
 
 Core does not start on the Q 1.84 line
 --------------------------------------

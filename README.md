@@ -79,8 +79,9 @@ branches, enable toggled). `make lines` regenerates the two line ladders.
 `signoff run signoff/bakline.toml` is the sign-off of this project. It runs every bench at every
 corner and over mismatch and holds each figure to the specification's rows. Only a run that ends
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in
-`signoff/pending`, so bakline is not signed off yet. The whole run took 3.6 minutes on 8 cores and
-the pytest suite 6 s, against an aim of 30 minutes for CI.
+`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took
+2.6 minutes on 8 cores (138 s in the sign-off's spec stage, 4 s for the pytest suite), against an
+aim of 30 minutes for CI.
 
 ## Layout of the repository
 
