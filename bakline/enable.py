@@ -7,7 +7,7 @@ STOP = 48e-9
 def startups(path, vdd, tstop=STOP):
     """Start-up times (s) after the first and the second rising en edge."""
     time, vectors = measure.load(path, (*measure.TANK, measure.ENABLE))
-    diff = vectors[measure.TANK[0]] - vectors[measure.TANK[1]]
+    diff = measure.tank_voltage(vectors)
     en = vectors[measure.ENABLE]
     measure.check_settled(time, diff, tstop)
     final = measure.amplitude(*measure.window(time, diff, measure.MEASURE_WINDOW))

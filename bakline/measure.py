@@ -50,6 +50,11 @@ def load(path, names):
     return time, vectors
 
 
+def tank_voltage(vectors):
+    """Differential tank voltage, line_p minus line_n."""
+    return vectors[TANK[0]] - vectors[TANK[1]]
+
+
 def window(time, values, length, end=None):
     """Return the samples within length seconds before end (default: the last point)."""
     end = time[-1] if end is None else end
@@ -280,14 +285,14 @@ def tank(time, diff, tstop):
 def differential(path, tstop):
     """Frequency and amplitude of a run that saves only the tank nodes."""
     time, vectors = load(path, TANK)
-    freq, peak = tank(time, vectors[TANK[0]] - vectors[TANK[1]], tstop)
+    freq, peak = tank(time, tank_voltage(vectors), tstop)
     return {"freq_ghz": freq * 1e-9, "amplitude_v": peak}
 
 
 def oscillation(path, tstop, vdd):
     """Every figure of an osc run, after its settle gate."""
     time, vectors = load(path, (*TANK, *OUTPUTS, ENABLE, SUPPLY))
-    diff = vectors[TANK[0]] - vectors[TANK[1]]
+    diff = tank_voltage(vectors)
     freq, peak = tank(time, diff, tstop)
 
     outputs = [fundamental(time, vectors[name], freq) for name in OUTPUTS]
@@ -303,7 +308,7 @@ def oscillation(path, tstop, vdd):
 def lowq(path, tstop, vdd):
     """Output power, start-up and frequency of the low-Q run."""
     time, vectors = load(path, (*TANK, *OUTPUTS, ENABLE))
-    diff = vectors[TANK[0]] - vectors[TANK[1]]
+    diff = tank_voltage(vectors)
     freq, peak = tank(time, diff, tstop)
     outputs = [fundamental(time, vectors[name], freq) for name in OUTPUTS]
     return {

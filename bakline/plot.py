@@ -12,7 +12,7 @@ from bakline import measure
 
 def plot(raw_path, png_path):
     time, vectors = measure.load(raw_path, (*measure.TANK, *measure.OUTPUTS))
-    diff = vectors[measure.TANK[0]] - vectors[measure.TANK[1]]
+    diff = measure.tank_voltage(vectors)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 6))
 
     # Draw the start-up and the settled outputs

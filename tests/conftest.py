@@ -36,15 +36,15 @@ def run_folder(tmp_path, cases):
 
 @pytest.fixture
 def cli():
-    """Run python3 -m bakline from the checkout, with no SIGNOFF_ setting but those given."""
-    def run(*args, env=None):
+    """Run python3 -m MODULE from the checkout, with no SIGNOFF_ setting but those given."""
+    def run(*args, env=None, module="bakline", timeout=60):
         environment = {key: value for key, value in os.environ.items()
                        if not key.startswith("SIGNOFF_")}
         environment["PYTHONPATH"] = str(ROOT)
         environment.update(env or {})
-        print(f"running python3 -m bakline {' '.join(map(str, args))}")
-        result = subprocess.run([sys.executable, "-m", "bakline", *map(str, args)], cwd=ROOT,
-                                env=environment, capture_output=True, text=True, timeout=60)
+        print(f"running python3 -m {module} {' '.join(map(str, args))}")
+        result = subprocess.run([sys.executable, "-m", module, *map(str, args)], cwd=ROOT,
+                                env=environment, capture_output=True, text=True, timeout=timeout)
         print(result.stdout + result.stderr)
         return result
     return run

@@ -1,8 +1,5 @@
 """Tests of the enable toggle and band sweep measurements"""
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -63,31 +60,23 @@ def test_band_sweep_with_a_missing_code_fails(tmp_path):
         band.sweep(str(tmp_path))
 
 
-def test_band_command_outside_signoff_fails(tmp_path):
-    print("running python3 -m bakline.band with no run settings")
-    environment = {key: value for key, value in os.environ.items()
-                   if not key.startswith("SIGNOFF_")}
-    environment["PYTHONPATH"] = str(make_cases.Path(__file__).resolve().parent.parent)
-    result = subprocess.run([sys.executable, "-m", "bakline.band"], cwd=environment["PYTHONPATH"],
-                            env=environment, capture_output=True, text=True, timeout=60)
-    print(result.stdout + result.stderr)
+def test_band_command_outside_signoff_fails(cli):
+    print("running the band command with no run settings")
+    result = cli(module="bakline.band")
     assert result.returncode != 0
     assert "FAILED" in result.stdout
     assert " = " not in result.stdout
 
 
-def test_band_command_with_broken_header_fails(tmp_path):
+def test_band_command_with_broken_header_fails(tmp_path, cli):
     print("a header that ngspice cannot read must void the sweep")
     header = tmp_path / "header.spice"
     header.write_text(".lib /nonexistent/nokit.lib mos_tt\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
-    root = make_cases.Path(__file__).resolve().parent.parent
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(netlist), PYTHONPATH=str(root))
-    result = subprocess.run([sys.executable, "-m", "bakline.band"], cwd=root, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    print(result.stdout + result.stderr)
+    result = cli(module="bakline.band", timeout=120,
+                 env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                      "SIGNOFF_NETLIST": str(netlist)})
     assert result.returncode != 0
     assert "FAILED" in result.stdout
     assert "error_pct" not in result.stdout
