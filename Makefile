@@ -38,6 +38,7 @@ test: pytest signoff
 design-benches: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) core_ac --corner tt,ss_cold,ss_hot,ff_cold --out build/core_ac
 	$(SIGNOFF) sim $(CONFIG) bank_branch --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_branch
+	$(SIGNOFF) sim $(CONFIG) bank_compare --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_compare
 	$(SIGNOFF) sim $(CONFIG) enable --corner ss_cold,ss_hot --out build/enable
 
 clean:
