@@ -21,8 +21,8 @@ tail mirror        bakline_tail         100 uA diode reference, 4.0 mA tail devi
                                         switch on the drain side, PMOS copy of the reference that
                                         feeds the ngate replica (one core NMOS scaled to 100 uA over
                                         a 1.6 kohm rppd)
-band bank          bakline_bank         497 fF fixed MIM and branches of 1, 2 and 4 units of 60.6 fF
-                                        on each node, a differential switch between the bottom plates
+band bank          bakline_bank         474 fF fixed MIM and branches of 1, 2 and 4 tracking units on
+                                        each node, each a 99.7 fF MIM, a switch and a MOS capacitor
 buffer (two)       bakline_buffer       96 fF input MIM, 20 kohm rppd gate bias to vdd, 40 um NMOS
                                         follower, 2 mA sink on nbias behind its enable switch, 1.9 pF
                                         output MIM
