@@ -158,12 +158,21 @@ corners band_above is 4.5% above its 8% and band_step is 4.6% below its 3%. The 
 4-unit branches have an on-state Q of 10.5 and 10.6 at ss_hot (the 1-unit branch carries a whole
 pair of pull resistors for one unit).
 
-The transient band sweep (``band`` on the schematic, with the present tail and no amplitude loop)
-gives band_above of 8.22% and band_step of 2.78% at ss_hot, and band_above of 7.67% and band_step
-of 2.61% at ff_cold. The first circuit gave 8.92% and 3.015% at ss_hot and 7.58% and 2.57% at
-ff_cold. band_step at ss_hot is met now. The ratio of band_above at ss_hot to that at ff_cold is
-1.071, the compression by the amplitude that the small-signal figures leave out, so band_above at
-ff_cold waits for the amplitude loop.
+The transient band sweep (``band`` on the schematic at each corner, with the present tail and no
+amplitude loop) gives these figures, against those of the first circuit in parentheses:
+
+=====================  ===============  ===============  ===============  ===============
+Figure                 tt               ss_cold          ss_hot           ff_cold
+=====================  ===============  ===============  ===============  ===============
+band_above (%)         7.99 (8.27)      8.21 (8.91)      8.22 (8.92)      7.67 (7.58)
+band_step (%)          2.71 (2.80)      2.77 (3.011)     2.78 (3.015)     2.61 (2.57)
+=====================  ===============  ===============  ===============  ===============
+
+band_step is now met at every corner. band_above falls short of its small-signal figure by 2.1% at
+ss_hot, 5.3% at tt and 8.2% at ff_cold, which follows the amplitude of each corner, so band_above at
+tt and ff_cold waits for the amplitude loop. Note that the unit is centred on the small-signal
+window. At the held 0.40 V the compression will be about 1%, and the unit step should then rise by
+about 1% to keep the margins equal.
 
 The same bench was run with plain ngspice at the crossings of transistors against passives and of
 temperature against supply, outside the sign-off corners:
