@@ -171,8 +171,9 @@ band_step (%)          2.71 (2.80)      2.77 (3.011)     2.78 (3.015)     2.61 (
 band_step is now met at every corner. band_above falls short of its small-signal figure by 2.1% at
 ss_hot, 5.3% at tt and 8.2% at ff_cold, which follows the amplitude of each corner, so band_above at
 tt and ff_cold waits for the amplitude loop. Note that the unit is centred on the small-signal
-window. At the held 0.40 V the compression will be about 1%, and the unit step should then rise by
-about 1% to keep the margins equal.
+window. Scaled with the square of the first circuit's amplitudes, the compression at the held
+0.40 V comes to about 1% (an estimate), and the unit step should then rise by about 1% to keep the
+margins equal.
 
 The same bench was run with plain ngspice at the crossings of transistors against passives and of
 temperature against supply, outside the sign-off corners:
