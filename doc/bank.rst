@@ -73,16 +73,16 @@ here, because it adds a fixed gate resistance of about 40 ohm regardless of size
 Sizes
 -----
 
-==================  =============================================  ====================
-Device              Size                                           Count per node
-==================  =============================================  ====================
-fixed MIM           cap_cmim w=20u l=15.8u (474 fF at tt)          1
-unit MIM            cap_cmim w=8.1u l=8.1u (99.7 fF at tt)         7
-unit switch         sg13_lv_nmos w=18u l=0.13u ng=18               7
-unit MOS capacitor  sg13_lv_nmos w=28u l=0.3u ng=14                7
-plate pull          rppd w=0.5u l=20u (about 10 kohm)              3
-inverter            sg13_lv_nmos 0.5u/0.13u, sg13_lv_pmos 1u/0.13u 3 (shared by xp, xn)
-==================  =============================================  ====================
+==================  ================================================  ====================
+Device              Size                                              Count per node
+==================  ================================================  ====================
+fixed MIM           cap_cmim w=20u l=15.8u (474 fF at tt)             1
+unit MIM            cap_cmim w=8.1u l=8.1u (99.7 fF at tt)            7
+unit switch         sg13_lv_nmos w=18u l=0.13u ng=18                  7
+unit MOS capacitor  sg13_lv_nmos w=28u l=0.3u ng=14                   7
+plate pull          rppd w=0.5u l=20u (about 10 kohm)                 3
+inverter            sg13_lv_nmos 0.5u/0.13u, sg13_lv_pmos 1u/0.13u    3 (shared by xp, xn)
+==================  ================================================  ====================
 
 The fixed MIM is retuned with its l, at 30 fF per um. It is sized so that the node at code 4 stays
 within 2 fF of the first circuit's 985 fF (``bank_compare`` at tt), and it will be retuned once the amplitude loop sets the
