@@ -70,7 +70,7 @@ series, which gives a channel Q of about 100 and lowers the on-state Q at ss_hot
 10.2 to about 9.2. This is an estimate, not a simulated figure. The rfmode=1 model is no help
 here, because it adds a fixed gate resistance of about 40 ohm regardless of size.
 
-The device figures in this section (the MOS corners, the channel resistance and the bias of the
+The device figures above (the MOS corners, the channel resistance and the bias of the
 open MOS node) come from .ac and operating-point runs of single devices in scratch decks, which
 are not kept in the repository. The sweep of x used copies of ``tb/bank_compare.sp``.
 
