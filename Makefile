@@ -3,9 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bakline.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all deps osc test pytest signoff lines design-benches clean
+.PHONY: all deps osc test pytest signoff lines design-benches crossings clean
 
 all: osc
 
@@ -29,8 +30,12 @@ osc: $(STAMP)
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
+# Sign off every configuration, and fail if any one fails
 signoff: $(STAMP)
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
@@ -40,6 +45,12 @@ design-benches: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) bank_branch --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_branch
 	$(SIGNOFF) sim $(CONFIG) bank_compare --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_compare
 	$(SIGNOFF) sim $(CONFIG) enable --corner ss_cold,ss_hot --out build/enable
+
+# Run osc, band and each block's shortest bench once at the crossings; the results go in doc/design.rst
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold
+crossings: $(STAMP)
+	$(SIGNOFF) sim crossings/bakline.toml osc --corner $(CROSSINGS) --samples 0 --out build/crossings/osc
+	$(SIGNOFF) sim crossings/bakline.toml band --corner $(CROSSINGS) --samples 0 --out build/crossings/band
 
 clean:
 	rm -rf build
