@@ -11,7 +11,9 @@ The unit is built so that its step follows the tank over the process corners. On
 the node is MIM, and the line adds a share that no corner moves, so a plain MIM unit moves by the
 full ±10% of the MIM corner while the tank moves by about ±5%. That mismatch moved the band rows
 by more than the window allows in the first circuit. The MOS capacitor in series with the MIM
-takes part of the unit out of the MIM corner and gives it the MOS corner instead.
+takes part of the unit out of the MIM corner and gives it the MOS corner instead. The MOS
+capacitor gates and the open plates sit on a level that the bank makes for itself, so the step
+no longer follows the supply.
 
 Ports
 -----
@@ -27,21 +29,34 @@ band2, band1, band0           input      static CMOS band code, band2 switches 4
 Operation
 ---------
 
-One inverter for each bit drives the gate line of its branch with the inverted bit. The gate line
-holds the switch gates and the MOS capacitor gates. The bottom plates are pulled to the bit level
-through rppd resistors.
+Each bit drives three lines through three inverters, all of them static:
 
-With the bit clear, the gate line is at vdd and the plates are at vss. The switches conduct, the
-MOS node behind each switch sits at vss, and the MOS capacitor is in strong inversion with the
-full supply across its oxide. Each node then sees the MIM in series with the switch and the MOS
-capacitor to the gate line. In the odd mode the gate lines lie on the virtual ground, because the
-MOS capacitor currents of xp and xn cancel there, so the inverters carry no RF current.
+=============  ===========  ==========  ==============================================
+Line           Bit clear    Bit set     Drives
+=============  ===========  ==========  ==============================================
+gate           level        vss         MOS capacitor gates
+drive          vdd          vss         switch gates, each side through 110 kohm
+pull           vss          level       bottom plates, each through 40 kohm
+=============  ===========  ==========  ==============================================
 
-With the bit set, the gate line is at vss and the plates are at vdd, so the switch drains are
-reverse-biased. The MOS node behind an open switch has no pull of its own and settles from leakage
-(near 0.2 V in the operating point). The MOS capacitor is hidden behind the switch's small
-off-state capacitance, so the residue of an open branch is only the plate's junction, the switch
-overlap and the pull resistor, in series with the MIM.
+With the bit clear, the switches conduct, the plates and the MOS node behind each switch sit at
+vss, and the MOS capacitor is in inversion with the level across its oxide. Each node then sees
+the MIM in series with the switch and the MOS capacitor to the gate line. In the odd mode the gate
+line lies on the virtual ground, because the MOS capacitor currents of xp and xn cancel there, so
+the inverters carry no RF current.
+
+With the bit set, the plates are pulled to the level and the switch gates to vss, so the switch
+drains are reverse-biased. The MOS node behind an open switch has no pull of its own and settles
+from leakage near 0.16 V. The residue of an open branch is the plate's junction, what is left of
+the switch overlap, the pull resistor and the plate wiring, in series with the MIM.
+
+The switch gates reach their drive line through a resistor for each side of each branch. At 5.2 GHz
+the gate then follows the plate, so the gate-drain overlap no longer counts fully in the residue.
+An open 18 um switch presents 9.7 fF at its drain, 6.8 fF of it to the gate (device run
+``/tmp/runs/bank2/x/dev/sw.sp``, ff_cold, drain at 0.8 V). The resistor costs some on-state Q,
+because the on-state channel couples to a gate that now has a resistive return. A longer resistor
+loses less but adds its own capacitance to the gate node and so more residue, and 110 kohm balances
+the two.
 
 The MOS capacitor must sit behind the switch. With the capacitor between the MIM and the plate and
 its gate on the MIM side (a differential switch between the plates, as in the first circuit), its
@@ -49,30 +64,92 @@ gate-to-bulk depletion capacitance stays on the plate side of the open branch. `
 on such a copy of the bank gave a residue of 0.19 of the MIM at tt and 0.20 at ff_cold, twice the
 limit of 0.1.
 
+Level reference
+---------------
+
+The unit's step depends on the voltage that its MOS capacitor and its open plates see. With both
+on vdd, r rose by about 2% from 1.08 V to 1.32 V, which took most of the band window. The bank
+therefore makes its own level, ``level``, from a beta multiplier: a pair of NMOS with a ratio of
+4 and a 50 kohm rppd set a PTAT current, and 16 times that current flows through a 15 um rppd into
+two diode-connected NMOS. The resistor's PTAT drop cancels the diodes' temperature slope. The
+reference draws 22 uA from vdd at tt (operating point of the bank alone). A long PMOS trickles a
+few tens of nA into the reference so that it cannot rest at zero current.
+
+The level is about 0.13 V lower at ff than at ss, and that offsets the MOS corner of the node. At
+a fixed supply the crossings of MIM and MOS corners now move r by at most 0.8%, and the supply
+moves it by about 1.1% (see Results). The open plates sit at the level rather than at vdd, which
+also keeps the switch terminals within their limits during start-up.
+
+Level at the operating point of the bank alone (plain ngspice runs in ``/tmp/runs/bank2/x/level``):
+
+========================  =======  =======
+Corner                    1.08 V   1.32 V
+========================  =======  =======
+tt, 27 C                  0.867    0.908
+mos_ss, cap_wcs, -20 C    0.931    0.974
+mos_ss, cap_wcs, 85 C     0.924    0.977
+mos_ss, cap_bcs, 85 C     0.946    1.011
+mos_ff, cap_bcs, -20 C    0.805    0.841
+mos_ff, cap_bcs, 85 C     0.819    0.860
+mos_ff, cap_wcs, 85 C     0.787    0.827
+========================  =======  =======
+
+The level moves by 36 mV to 65 mV over the supply range, and by at most 20 mV from -20 C to 85 C.
+The largest supply step is at ss with bcs resistors at 85 C, where the output PMOS runs short of
+headroom at 1.08 V.
+
 Tracking
 --------
 
 A MIM of C in series with a MOS capacitor of x C moves by x/(1+x) of the MIM corner and by
-1/(1+x) of the MOS corner. A MOS capacitor of L = 0.3 um in inversion, seen from its channel, moves
-against the MIM, by -3.0% at ss_cold, -3.5% at ss_hot and +3.6% at ff_cold.
-The ratio x was swept with the unit step held near the centre of the band window, and band_above
-came out equal at the slow corners and ff_cold at x = 1.7, where the unit is 0.62 of its MIM. x is
-below the 2 that the node alone suggests because the line's corner-free share lowers the tank's
-own MIM fraction.
+1/(1+x) of the MOS corner. In this unit x is 1.38 at tt: the on-state branch is 61.9 fF in series
+for a MIM of 106.7 fF (``bank_branch`` at tt), so the MOS side, switch source included, is 147 fF.
+The step is 53.1 fF, half of the MIM. x was not swept again for the new level, because the
+remaining spread of r comes from the supply and not from the corners.
 
-The MOS capacitor carries about 75 mV at a held amplitude of 0.40 V differential peak, far below
-its overdrive of about 0.6 V at 1.08 V, so it stays close to linear.
+The MOS capacitor carries about 75 mV at a held amplitude of 0.40 V differential peak, so it stays
+close to linear at the level's overdrive.
 
-Note that the kit's MOS model at rfmode=0 is quasi-static and does not show the channel
-resistance of the MOS capacitor in the .ac analysis. The DC channel resistance of one unit's
-capacitor is 58 ohm at ss_hot. Driven from both ends as a capacitor, that is about 5 ohm in
-series, which gives a channel Q of about 100 and lowers the on-state Q at ss_hot from the printed
-10.2 to about 9.2. This is an estimate, not a simulated figure. The rfmode=1 model is no help
-here, because it adds a fixed gate resistance of about 40 ohm regardless of size.
+Model card
+----------
 
-The device figures above (the MOS corners, the channel resistance and the bias of the
-open MOS node) come from .ac and operating-point runs of single devices in scratch decks, which
-are not kept in the repository. The sweep of x used copies of ``tb/bank_compare.sp``.
+The kit has two parameter sets for sg13_lv_nmos. The sign-off benches simulate on the default card
+(rfmode=0), so the rows are judged there, and every figure below uses it unless a table says
+otherwise. Which card describes the drawn capacitor better is open, so the RF card is counted as an
+uncertainty of the MOS capacitor. The RF card (rfmode=1) has other edge terms (dlq, dwq), and with
+2 um fingers it made the MOS capacitor 15% larger. The capacitor now has 7 fingers of 4.3 um, which
+cuts that difference to 4.4% for the same width (device runs in ``/tmp/runs/bank2/x/dev``, gate at
+0.85 V, tt), and it moves r up by 1.2% to 1.4% at every corner and crossing. The unit is centred so
+that both cards hold the band rows with margin. The RF card runs use a copy of the kit's MOS
+library in which the gate, bulk and junction resistances and the NQS switch are zeroed, so that
+only the card's capacitance differs.
+
+On-state Q
+----------
+
+The default card is quasi-static and has no bulk network, so it overstates the on-state Q. With
+the RF card's NQS channel and bulk network (gate and junction resistances zeroed) on the MOS
+capacitors, the 1-unit branch has a Q of 10.6 at tt and 7.7 at ss_hot, and with the switches on
+that card as well 8.9 at tt and 6.6 at ss_hot (``bank_branch`` with plain ngspice in
+``/tmp/runs/bank2/x/br_nqs_a`` and ``br_nqs_b``). These are below the on-state Q of 10 that the
+band plan allows. The layout must ring each MOS capacitor with substrate ties to keep the bulk
+network short.
+
+The bank's loss at code 0, where every branch is on, is what the core's code-0 loop gain must
+cover. It comes from a copy of ``bank_branch`` that also prints the code-0 admittance (plain
+ngspice in ``/tmp/runs/bank2/x/br_final``, ``br_nqs_a`` and ``br_nqs_b``):
+
+=================================================  =======  =======  =======  =======
+Bank at code 0, per node                           tt       ss_cold  ss_hot   ff_cold
+=================================================  =======  =======  =======  =======
+conductance, default card (uS)                     953      1264     1440     710
+Q, default card                                    31.3     25.3     22.2     38.7
+conductance, NQS on the MOS capacitors (uS)        1336     1688     1912     1015
+conductance, NQS on capacitors and switches (uS)   1576     1968     2220     1198
+=================================================  =======  =======  =======  =======
+
+The first cut of the tracking unit gave 1426 uS and 1917 uS at ss_hot on the first and third rows
+(``/tmp/runs/bank2/x/br_orig`` and ``br_orig_nqs_a``), so the code-0 loss did not change.
 
 Sizes
 -----
@@ -80,19 +157,26 @@ Sizes
 ==================  ================================================  ====================
 Device              Size                                              Count per node
 ==================  ================================================  ====================
-fixed MIM           cap_cmim w=20u l=15.8u (474 fF at tt)             1
-unit MIM            cap_cmim w=8.1u l=8.1u (99.7 fF at tt)            7
-unit switch         sg13_lv_nmos w=18u l=0.13u ng=18                  7
-unit MOS capacitor  sg13_lv_nmos w=28u l=0.3u ng=14                   7
-plate pull          rppd w=0.5u l=20u (about 10 kohm)                 3
-inverter            sg13_lv_nmos 0.5u/0.13u, sg13_lv_pmos 1u/0.13u    3 (shared by xp, xn)
+fixed MIM           cap_cmim w=20u l=15.9u (477 fF at tt)             1
+unit MIM            cap_cmim w=8.38u l=8.38u (106.7 fF at tt)         7
+unit switch         sg13_lv_nmos w=20u l=0.13u ng=20                  7
+unit MOS capacitor  sg13_lv_nmos w=30.2u l=0.3u ng=7                  7
+switch gate         rhigh w=0.5u l=40u (about 110 kohm)               3
+plate pull          rhigh w=0.5u l=15u (about 40 kohm)                3
+plate wiring        1.25 fF per unit (estimate)                       3
+inverter            sg13_lv_nmos 0.5u/0.13u, sg13_lv_pmos 1u/0.13u    9 (shared by xp, xn)
+level reference     see ``design/bakline_bank.sp``                    1 (shared)
 ==================  ================================================  ====================
 
-The fixed MIM is retuned with its l, at 30 fF per um. It is sized so that the node at code 4 stays
-within 2 fF of the first circuit's 985 fF (``bank_compare`` at tt), and it will be retuned once the amplitude loop sets the
-large-signal node. Every unit MIM, switch and MOS capacitor is its own instance, so each gets its
-own mismatch draw. The switch has an even finger count, so its drains, on the plate, are the inner
-diffusions and the plate junction stays small.
+The fixed MIM is retuned with its l, at 30 fF per um. It holds the node at code 4 at 984 fF
+(``bank_compare`` at tt), and it will be retuned once the amplitude loop sets the large-signal
+node. Every unit MIM, switch and MOS capacitor is its own instance, so each gets its own mismatch
+draw. The switch has an even finger count, so its drains, on the plate, are the inner diffusions.
+
+The kit's cap_cmim has no bottom-plate capacitance, so the bank carries an estimate of the plate
+wiring (the Metal5 plate route and the via stack to the switch drains). It is 1.25 fF for each
+unit on each plate, and it goes once the bank is extracted. The route from each MIM to its
+switches must stay short.
 
 Testbenches
 -----------
@@ -140,98 +224,98 @@ Band figures in small signal (``bank_compare`` at each corner, ``make design-ben
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_cold  ss_hot   ff_cold
 =====================================  =======  =======  =======  =======
-tracking unit, band_above (%)          8.432    8.386    8.391    8.359
-tracking unit, band_below (%)          8.843    8.813    8.823    8.778
-tracking unit, band_step (%)           2.862    2.846    2.847    2.837
-tracking unit, r                       0.05430  0.05348  0.05352  0.05447
-tracking unit, unit step (fF)          53.38    55.83    55.57    50.48
-tracking unit, node at code 4 (fF)     983.1    1044     1038     926.8
-tracking unit, on-state Q, 1-unit      14.45    11.54    10.17    18.18
+tracking unit, band_above (%)          8.391    8.383    8.391    8.296
+tracking unit, band_below (%)          8.798    8.800    8.812    8.716
+tracking unit, band_step (%)           2.852    2.849    2.851    2.819
+tracking unit, r                       0.05402  0.05342  0.05346  0.05406
+tracking unit, unit step (fF)          53.15    55.81    55.57    50.17
+tracking unit, node at code 4 (fF)     983.9    1044.7   1039.3   928.1
+tracking unit, on-state Q, 1-unit      14.88    11.80    10.30    18.85
 plain unit, band_above (%)             8.735    9.097    9.111    8.253
-plain unit, band_below (%)             9.107    9.409    9.430    8.707
 plain unit, band_step (%)              2.963    3.088    3.091    2.795
 plain unit, r                          0.05607  0.05744  0.05753  0.05399
-plain unit, unit step (fF)             55.24    60.67    60.43    49.64
-plain unit, node at code 4 (fF)        985.1    1056     1051     919.5
-plain unit, on-state Q, 1-unit         13.76    10.22    8.85     18.82
 =====================================  =======  =======  =======  =======
 
-Over the four corners r spreads by 1.019 with the tracking unit against 1.066 with the plain unit,
-and band_above by 1.009 against 1.104. The tracking unit is centred in the window: at the worst
-corners band_above is 4.5% above its 8% and band_step is 4.6% below its 3%. The 2-unit and
-4-unit branches have an on-state Q of 10.5 and 10.6 at ss_hot (the 1-unit branch carries a whole
-pair of pull resistors for one unit).
+The same bench was run with plain ngspice at the 16 crossings of MOS corner (ss, ff), passive
+corner (bcs, wcs, resistors with capacitors), temperature (-20 C, 85 C) and supply (1.08 V,
+1.32 V), on both model cards (``/tmp/runs/bank2/x/final`` and ``final_rf``):
 
-The transient band sweep (``band`` on the schematic at each corner, with the present tail and no
-amplitude loop) gives these figures, against those of the first circuit in parentheses:
+=======================================  ==========  ==========  =======  ==========  ==========
+Crossing                                 band_above  band_step   r        above, RF   step, RF
+=======================================  ==========  ==========  =======  ==========  ==========
+mos_ss, bcs, -20 C, 1.08 V               8.179       2.777       0.05337  8.293       2.816
+mos_ss, bcs, -20 C, 1.32 V               8.268       2.809       0.05397  8.384       2.849
+mos_ss, bcs, 85 C, 1.08 V                8.194       2.782       0.05346  8.305       2.820
+mos_ss, bcs, 85 C, 1.32 V                8.296       2.818       0.05411  8.409       2.858
+mos_ss, wcs, -20 C, 1.08 V (ss_cold)     8.383       2.849       0.05342  8.512       2.893
+mos_ss, wcs, -20 C, 1.32 V               8.480       2.884       0.05406  8.612       2.930
+mos_ss, wcs, 85 C, 1.08 V (ss_hot)       8.391       2.851       0.05346  8.517       2.894
+mos_ss, wcs, 85 C, 1.32 V                8.496       2.889       0.05413  8.624       2.934
+mos_ff, bcs, -20 C, 1.08 V               8.227       2.794       0.05359  8.347       2.835
+mos_ff, bcs, -20 C, 1.32 V (ff_cold)     8.296       2.819       0.05406  8.416       2.860
+mos_ff, bcs, 85 C, 1.08 V                8.251       2.802       0.05373  8.368       2.842
+mos_ff, bcs, 85 C, 1.32 V                8.325       2.828       0.05422  8.443       2.869
+mos_ff, wcs, -20 C, 1.08 V               8.444       2.870       0.05372  8.580       2.917
+mos_ff, wcs, -20 C, 1.32 V               8.520       2.898       0.05421  8.657       2.945
+mos_ff, wcs, 85 C, 1.08 V                8.453       2.873       0.05377  8.586       2.919
+mos_ff, wcs, 85 C, 1.32 V                8.534       2.902       0.05428  8.668       2.949
+=======================================  ==========  ==========  =======  ==========  ==========
 
-=====================  ===============  ===============  ===============  ===============
-Figure                 tt               ss_cold          ss_hot           ff_cold
-=====================  ===============  ===============  ===============  ===============
-band_above (%)         7.99 (8.27)      8.21 (8.91)      8.22 (8.92)      7.67 (7.58)
-band_step (%)          2.71 (2.80)      2.77 (3.011)     2.78 (3.015)     2.61 (2.57)
-=====================  ===============  ===============  ===============  ===============
+Over the four corners and the 16 crossings, r spreads by 1.017 on the default card and by 1.019 on
+the RF card, against 1.045 for the first cut of the tracking unit. Both rows hold with margin on
+both cards: band_above is at least 8.179% (2.2% above its limit, default card, ss with bcs,
+-20 C, 1.08 V) and band_step at most 2.949% (1.7% below its limit, RF card, ff with wcs, 85 C,
+1.32 V). Most of the remaining spread is the supply, which still moves the core's share of the
+node and the switch gates.
 
-band_step is now met at every corner. band_above falls short of its small-signal figure by 2.1% at
-ss_hot, 5.3% at tt and 8.2% at ff_cold, which follows the amplitude of each corner, so band_above at
-tt and ff_cold waits for the amplitude loop. Note that the unit is centred on the small-signal
-window. Scaled with the square of the first circuit's amplitudes, the compression at the held
-0.40 V comes to about 1% (an estimate), and the unit step should then rise by about 1% to keep the
-margins equal.
-
-The same bench was run with plain ngspice at the crossings of transistors against passives and of
-temperature against supply, outside the sign-off corners:
-
-===========================================  ==========  ==========  =======  ==========
-Crossing                                     band_above  band_step   r        plain above
-===========================================  ==========  ==========  =======  ==========
-mos_ss, cap_bcs, res_bcs, -20 C, 1.08 V      8.089       2.743       0.05289  8.217
-mos_ss, cap_bcs, res_bcs, 85 C, 1.08 V       8.100       2.746       0.05296  8.239
-mos_ff, cap_wcs, res_wcs, -20 C, 1.32 V      8.691       2.953       0.05522  9.149
-mos_ff, cap_wcs, res_wcs, 85 C, 1.08 V       8.533       2.897       0.05426  9.077
-mos_ff, cap_bcs, res_bcs, 85 C, 1.08 V       8.215       2.786       0.05357  8.198
-===========================================  ==========  ==========  =======  ==========
-
-With the crossings, r spreads by 1.044 and band_above by 1.074 with the tracking unit, and both
-rows still hold in small signal (8.089% and 2.953%). The plain unit reaches a band_step of 3.108%
-at the fast, cold crossing with wcs passives. The crossings in which MIM and MOS move the same way
-are the ones that the tracking unit cannot follow, so they set its remaining spread.
+The transient band sweep (``band``) has not been run on this unit yet, so the transient figures of
+the first cut no longer apply. Note that the unit is centred on the small-signal window, and the
+compression at the held 0.40 V is about 1% (an estimate).
 
 Branch figures (``bank_branch`` at each corner, ``make design-benches``):
 
 =====================================  =======  =======  =======  =======
-Figure                                 tt       ss_cold  ff_cold  ss_hot
+Figure                                 tt       ss_cold  ss_hot   ff_cold
 =====================================  =======  =======  =======  =======
-unit step, fF (code 0 to 7, over 7)    53.38    55.83    50.48    55.57
-bank at code 0, fF                     911.7    978.3    841.6    977.0
-bank at code 4, fF                     697.7    754.6    639.1    754.3
-bank at code 7, fF                     538.0    587.5    488.2    588.0
-bank Q at code 4                       45.1     39.0     51.2     35.0
-1-unit branch, on-state Q              14.45    11.54    18.18    10.17
-2-unit branch, on-state Q              15.10    11.94    19.23    10.47
-4-unit branch, on-state Q              15.44    12.15    19.80    10.63
-1-unit branch, residue ratio           0.093    0.087    0.099    0.088
-2-unit branch, residue ratio           0.088    0.083    0.094    0.083
-4-unit branch, residue ratio           0.086    0.081    0.092    0.081
-4-unit branch off (residue at code 4)  34.31    35.55    32.94    35.71
-1-unit branch step, fF                 52.99    55.48    50.07    55.22
-1-unit branch MIM, fF                  99.71    109.5    89.85    109.6
-pull conductance, open branch, uS      80-82    74-76    88-90    73-74
+unit step, fF (code 0 to 7, over 7)    53.15    55.81    55.57    50.17
+bank at code 0, fF                     911.4    978.8    977.8    841.4
+bank at code 4, fF                     698.5    755.3    755.2    640.4
+bank at code 7, fF                     539.4    588.2    588.8    490.3
+bank Q at code 4                       52.2     43.6     38.2     62.4
+1-unit branch, on-state Q              14.88    11.80    10.30    18.85
+2-unit branch, on-state Q              15.03    11.85    10.35    19.16
+4-unit branch, on-state Q              15.11    11.87    10.37    19.31
+1-unit branch, residue ratio           0.085    0.079    0.079    0.092
+2-unit branch, residue ratio           0.080    0.075    0.075    0.087
+4-unit branch, residue ratio           0.078    0.073    0.073    0.085
+4-unit branch off (residue at code 4)  33.34    33.99    34.25    32.57
+1-unit branch step, fF                 52.88    55.57    55.34    49.88
+1-unit branch MIM, fF                  106.7    117.2    117.2    96.1
+pull conductance, open branch, uS      18-19    13-14    17       22
 =====================================  =======  =======  =======  =======
 
-The residue stays under 0.1 of the branch MIM at every corner. Note that the unit MIM is 1.65
-times that of the plain unit for the same step, so the 4-unit residue at code 4 is 34 fF against
-the 20 fF of the first circuit, and it counts toward the node at code 4.
+The residue stays under 0.1 of the branch MIM at every corner with the plate wiring counted. Note
+that with the switches on the RF card as well, the 1-unit residue at ff_cold reaches 0.100
+(``/tmp/runs/bank2/x/br_nqs_b``), so the card of the switch is the next thing to settle.
+
+Start-up at full amplitude (plain ngspice transients of the macro at ff_cold with the present tail,
+codes 4 and 7, 40 ns, in ``/tmp/runs/bank2/t``): the differential amplitude peaks at 1.10 V and
+1.18 V. An open plate then reaches at most 1.33 V (the first cut reached 1.84 V with its plates on
+vdd), and the
+open switch sees at most 1.11 V drain to gate and 1.13 V drain to source, inside the kit's 1.6 V.
+At this amplitude the open plates draw about 1 uA each from the level, which falls by 22 mV at
+code 4 and by 42 mV at code 7. The amplitude loop will cut this, but the transient band sweep
+will see it until then.
 
 Binary weighting (``bank_steps`` at each corner, ``signoff sim signoff/bakline_bank.toml``):
 
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_cold  ss_hot   ff_cold
 =====================================  =======  =======  =======  =======
-2-unit step over 1-unit step           2.0129   2.0114   2.0112   2.0149
-4-unit step over 1-unit step           4.0380   4.0337   4.0329   4.0433
-weight_error_pct                       0.95     0.84     0.82     1.08
+2-unit step over 1-unit step           2.0087   2.0074   2.0073   2.0102
+4-unit step over 1-unit step           4.0261   4.0223   4.0219   4.0306
+weight_error_pct                       0.65     0.56     0.55     0.77
 =====================================  =======  =======  =======  =======
 
-The 1-unit branch step is about 1% below a quarter of the 4-unit step because its pair of pull
-resistors serves a single unit. The limit of bank_weighting is 3%.
+The 1-unit branch step is about 0.7% below a quarter of the 4-unit step because its pair of pull
+resistors and its plate wiring serve a single unit. The limit of bank_weighting is 3%.
