@@ -67,13 +67,13 @@ limit of 0.1.
 Level reference
 ---------------
 
-The unit's step depends on the voltage that its MOS capacitor and its open plates see. With both
-on vdd, r rose by about 2% from 1.08 V to 1.32 V, which took most of the band window. The bank
-therefore makes its own level, ``level``, from a beta multiplier: a pair of NMOS with a ratio of
-4 and a 50 kohm rppd set a PTAT current, and 16 times that current flows through a 15 um rppd into
-two diode-connected NMOS. The resistor's PTAT drop cancels the diodes' temperature slope. The
-reference draws 22 uA from vdd at tt (operating point of the bank alone). A long PMOS trickles a
-few tens of nA into the reference so that it cannot rest at zero current.
+The unit's step depends on the voltage that its MOS capacitor and its open plates see. With both on
+vdd, r rose by about 2% from 1.08 V to 1.32 V (``/tmp/runs/bank2/x/orig``), which took most of the
+band window. The bank therefore makes its own level, ``level``, from a beta multiplier: a pair of
+NMOS with a ratio of 4 and a 50 kohm rppd set a PTAT current, and 16 times that current flows
+through a 15 um rppd into two diode-connected NMOS. The resistor's PTAT drop cancels the diodes'
+temperature slope. The reference draws 22 uA from vdd at tt (operating point of the bank alone). A
+long PMOS trickles a few tens of nA into the reference so that it cannot rest at zero current.
 
 The level is about 0.13 V lower at ff than at ss, and that offsets the MOS corner of the node. At
 a fixed supply the crossings of MIM and MOS corners now move r by at most 0.8%, and the supply
@@ -262,11 +262,11 @@ mos_ff, wcs, 85 C, 1.32 V                8.534       2.902       0.05428  8.668 
 =======================================  ==========  ==========  =======  ==========  ==========
 
 Over the four corners and the 16 crossings, r spreads by 1.017 on the default card and by 1.019 on
-the RF card, against 1.045 for the first cut of the tracking unit. Both rows hold with margin on
-both cards: band_above is at least 8.179% (2.2% above its limit, default card, ss with bcs,
--20 C, 1.08 V) and band_step at most 2.949% (1.7% below its limit, RF card, ff with wcs, 85 C,
-1.32 V). Most of the remaining spread is the supply, which still moves the core's share of the
-node and the switch gates.
+the RF card, against 1.045 for the first cut of the tracking unit (``/tmp/runs/bank2/x/orig``).
+Both rows hold with margin on both cards: band_above is at least 8.179% (2.2% above its limit,
+default card, ss with bcs, -20 C, 1.08 V) and band_step at most 2.949% (1.7% below its limit, RF
+card, ff with wcs, 85 C, 1.32 V). Most of the remaining spread is the supply, which still moves the
+core's share of the node and the switch gates.
 
 The transient band sweep (``band``) has not been run on this unit yet, so the transient figures of
 the first cut no longer apply. Note that the unit is centred on the small-signal window, and the
@@ -301,7 +301,7 @@ that with the switches on the RF card as well, the 1-unit residue at ff_cold rea
 Start-up at full amplitude (plain ngspice transients of the macro at ff_cold with the present tail,
 codes 4 and 7, 40 ns, in ``/tmp/runs/bank2/t``): the differential amplitude peaks at 1.10 V and
 1.18 V. An open plate then reaches at most 1.33 V (the first cut reached 1.84 V with its plates on
-vdd), and the
+vdd, ``/tmp/runs/review_bank/t``), and the
 open switch sees at most 1.11 V drain to gate and 1.13 V drain to source, inside the kit's 1.6 V.
 At this amplitude the open plates draw about 1 uA each from the level, which falls by 22 mV at
 code 4 and by 42 mV at code 7. The amplitude loop will cut this, but the transient band sweep
