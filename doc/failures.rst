@@ -96,3 +96,72 @@ With the stretch line (Q 1.84) the core stays at 0.4 mV after 40 ns at tt. The l
 95 ohm differential at 4.36 GHz with 1 pF per node, so the loop gain falls to about 0.75 of what it
 needs. The design review expected this (R10). A higher tail setting as a mode is the only fix in
 view, and the stretch row stays open.
+
+Amplitude loop
+--------------
+
+The revised plan holds the tank amplitude at about 0.40 V with a loop that trims the tail, so that
+band_above stops following the amplitude and iref_step_overshoot can be measured. Three loops
+were built and run on the schematic. None is in the product yet, so the macro still runs on the
+first circuit's tail, and band_above and iref_step_overshoot stay in ``signoff/pending``.
+
+Attempt 1 was an integrating loop. A detector pair on the NMOS gate nodes gp and gn, against a
+matched pair at their common mode with a 4.2 kohm offset, fed an integrator of 440 fF with a
+3.3 kohm zero, which drove a device that stole current from the diode of a 480 um tail (4.0 mA
+full). The first integrator, with no zero, killed the oscillation and restarted it about every
+8 ns; the zero and a floor on the integrator stopped that. The loop held 0.36 V to 0.42 V at code 4
+at every corner (``osc``) and, at tt, gave every band row with band_above at 8.65% (``band``). It
+did not settle within the 30 ns of ``band`` at the other corners: the last 5 ns spanned 4.1% at
+ss_cold, 2.6% at ss_hot and 3.4% at ff_cold. The amplitude moved 9 mV at ss_hot and 42 mV at
+ff_cold for the same 10 mV on the steal gate, so one integrator was either slow at ss or rang at
+ff. The step of iref also raised the tail diode's current while the steal stayed, which overshot
+at ff_cold. The tail diode and the tail device sat at different V_DS, so tail_mirror_error was 27%
+to 43% against 10%.
+
+Attempt 2 dropped the integrator and mirrored the detector's difference current 8 or 16 times as
+the steal. At 8 times every corner was flat within 13 ns, but the amplitude held only at 0.55 V to
+0.76 V, because the steal needed at hold (115 uA to 145 uA of the 200 uA diode feed) was far beyond
+the detector's linear range of about 12.5 uA. At 16 times the envelope squegged at ff_cold. A
+cascode on the tail diode, gated from ngate, brought tail_mirror_error to 2.7% to 4.4% at the four
+corners but slowed the control node.
+
+Attempt 3 degenerated the detector (1 kohm in each source leg, 100 uA, threshold set by a 4 um to
+5 um width ratio) and stole its difference current 4 times. It settled within 30 ns at ff_cold and
+ss_hot and gave iref_step overshoots of 0.41% and 14.5%, but held 0.63 V at ff_cold against 0.40 V
+at ss_hot, and squegged at ff_cold at 6 and 8 times. The cause lies in the tail, not the detector:
+at ss_hot the tail node sits at 0.19 V and the tail is in triode, so the tail limits the amplitude
+by itself and the loop's gain there is a fraction of its gain at ff_cold. The tail must keep its
+headroom at the held current before one loop gain can serve every corner.
+
+Band unit against the supply
+----------------------------
+
+The first tracking unit held its MOS capacitor gates and its open plates on vdd. The unit's step
+then rose by about 2% from 1.08 V to 1.32 V, and over the 16 crossings r spread by 1.045, which
+left band_above and band_step less than 1.3% of their limits. A plain diode stack from vdd moved
+85 mV over the supply and followed the threshold with temperature, which made the ff, 85 C cases
+worse. A beta multiplier whose PTAT current flows through a resistor into two diodes now makes the
+bank's own level, and r spreads by 1.017.
+
+Open-branch residue with the plate wiring
+-----------------------------------------
+
+An estimated plate load of 1.25 fF per unit and the lower plate level raised the 1-unit residue at
+ff_cold to 0.119 of the MIM, against 0.1. Two thirds of the switch's share was its gate-drain
+overlap. Each switch gate now reaches its drive line through 110 kohm, so it follows the plate at
+5.2 GHz, and the plate pulls are 40 kohm rhigh. The residue is 0.073 to 0.092 (``bank_branch``).
+
+MOS capacitor before the switch
+-------------------------------
+
+The first placement put the MOS capacitor between the MIM and the plate with its gate on the MIM
+side and kept the differential switch. An open branch then kept the capacitor's gate-to-bulk
+depletion capacitance, and the residue was 0.19 of the MIM at tt and 0.20 at ff_cold. The
+capacitor now sits behind a switch on each side with its gate on the bit's gate line.
+
+Open plates above the device limits
+-----------------------------------
+
+With open plates pulled to vdd, a full-tail start-up at ff_cold took an open plate to 1.84 V, so
+the switch saw 1.84 V from drain to gate and to bulk against the kit's 1.6 V. The plates are now
+pulled to the bank's level, and the plate peaks at 1.33 V in the same transient.
