@@ -2,7 +2,7 @@
 .subckt bakline vdd vss iref en band2 band1 band0 line_p line_n outp outn
 
 * blocks
-Xcore vdd vss tail ngate line_p line_n bakline_core
+Xcore vdd vss tail ngate line_p line_n gp gn bakline_core
 Xtail vdd vss iref en tail nbias ngate bakline_tail
 Xbank vdd vss line_p line_n band2 band1 band0 bakline_bank
 Xbufp vdd vss nbias en line_p outp bakline_buffer

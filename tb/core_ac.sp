@@ -9,7 +9,7 @@ Rloadp outp 0 50
 Rloadn outn 0 50
 
 * core and tail alone, for the core's own share of the node
-Xcore vdd 0 ctail cngate core_p core_n bakline_core
+Xcore vdd 0 ctail cngate core_p core_n core_gp core_gn bakline_core
 Xbias vdd 0 ciref en ctail cnbias cngate bakline_tail
 Icore_ref vdd ciref 100u
 Lcore_choke core_p core_n 1u
