@@ -5,8 +5,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bakline.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all deps osc test pytest signoff lines design-benches crossings clean
+.PHONY: all deps osc gds rules plot test pytest signoff lines design-benches crossings clean
 
 all: osc
 
@@ -27,6 +30,19 @@ osc: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0 --out build/osc_tt
 	$(PYTHON) -m bakline.plot build/osc_tt/spec/osc/tt/osc.raw build/osc_tt.png
 
+# Draw the core from its script; it is always redrawn, so a patched script takes effect
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/bakline_core.py
+
+# Check latch-up and wide-metal spacing on every drawn GDS
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/*.gds
+
+# Render the drawn core for the layout guide
+plot: gds
+	$(KLAYOUT) -zz -r layout/plot.py
+
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
@@ -37,7 +53,7 @@ signoff: $(STAMP)
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+test: pytest gds rules signoff
 
 # Design benches with no row; their printed results are recorded in doc/design.rst
 design-benches: $(STAMP)
