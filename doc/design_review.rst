@@ -108,12 +108,194 @@ Findings on the model plan
        oscillator transient.
      - Not built yet (the model waits, see ``signoff/pending``).
 
+Findings on the first circuit
+-----------------------------
+
+The first circuit on transistors was measured at every corner (branch currents from 0 V probes in a
+scratch copy of the top level, averaged over the last 10 ns of ``osc``) and the revised plan was
+then reviewed twice against the specification. The findings below are phrased for this design and
+name the bench that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R11
+     - In oscillation the tail carried 2.27 mA to 3.20 mA instead of the 4.0 mA of its mirror ratio,
+       because the tail node sat at 0.11 V to 0.19 V and the tail and its drain-side enable switch
+       were in triode.
+     - high
+     - The tail becomes a current source at the current that the amplitude loop settles to, with
+       V_DS at least V_DS,sat + 50 mV at every corner, the enable switch's drop counted.
+     - Open. Three loops were tried and each showed that the tail must keep its headroom at the held current (``doc/failures.rst``, Amplitude loop). ``core_ac`` prints the tail V_DS at the DC point (0.166 V at tt). Listed in ``signoff/pending``.
+   * - R12
+     - The amplitude was voltage-limited at every corner (0.57 V at ss_hot to 1.06 V at ff_cold), and
+       the frequency falls by about 4.7% per volt of amplitude, which compressed band_above at ff_cold.
+     - high
+     - An amplitude loop holds about 0.40 V at every corner and code, at least 20% below the voltage
+       limit, with the full tail at start-up.
+     - Open. ``osc`` prints the amplitude at every corner (0.88 V at tt on the drawn core); band_above stays in ``signoff/pending`` (7.60% at ff_cold).
+   * - R13
+     - The MIM and MOS corners alone moved r by 1.096 on a node that was 31% non-MIM, against a window
+       of 1.107.
+     - high
+     - A spread of r of at most 1.08 after extraction, with the amplitude held and a band unit that
+       tracks the node (R18).
+     - Partly. ``bank_compare`` gives a spread of r of 1.017 over the four corners and, in a scratch copy, over the 16 crossings. ``band`` at every corner (exists). The spread after extraction waits for the drawn bank.
+   * - R14
+     - At ff_cold the weaker output needed 2.3 mA peak into 50 ohm while its sink carried 2.02 mA, so
+       the follower cut off in each trough.
+     - medium
+     - Each sink at least 1.3 times the peak load current at every corner, with the held amplitude.
+     - Open, with the first circuit's sinks. Listed in ``signoff/pending``.
+   * - R15
+     - The documents stated the mirror ratios (4.0 mA core, 2 mA sinks) rather than what flows.
+     - medium
+     - Every current, voltage and capacitance in the documents names the run that made it.
+     - The documents of this revision name the run behind each figure.
+   * - R16
+     - Once the tail has its headroom the voltage limit at ss_hot falls to about 0.47 V to 0.50 V, so
+       a 0.50 V set point leaves the loop at full tail.
+     - high
+     - Set point about 0.40 V, at least 20% below the limit that remains.
+     - Open, waits for the loop (``signoff/pending``).
+   * - R17
+     - At code 0 the line's loss and the bank's on-state loss raise the node loss by about 23%, so a
+       core with a loop gain of 1.39 at code 4 at ss_hot has about 1.11 at code 0 and needs about
+       23 ns to settle.
+     - high
+     - Loop gain at full tail at least 1.6 at code 4 and 1.4 at code 0, at ss_cold and ss_hot.
+     - Open. ``core_ac`` prints the code-4 loop gain; the code-0 figure waits for the loop's revision of the tail (``signoff/pending``).
+   * - R18
+     - A 25% non-MIM share with a ±10% amplitude spread still gives a spread of r of about 1.09.
+     - high
+     - The band unit tracks the node: its MIM in series with a thin-oxide MOS capacitor in strong
+       inversion, sized to the node's own MIM and MOS proportions.
+     - ``bank_compare`` at every corner (exists), ``bank_branch`` for residue and Q (exists).
+   * - R19
+     - With the amplitude at 0.9 of the voltage limit a +10% step of iref barely moves the envelope,
+       so the stability row passes without testing anything.
+     - medium
+     - The amplitude at least 20% below the limit, and the step's size printed beside the overshoot;
+       a step under 2% of the envelope fails.
+     - Open. The bench ``iref_step`` waits for the loop, and the row iref_step_overshoot is in ``signoff/pending``.
+   * - R20
+     - The model's benches read no other bench, so a describing function taken at the DC operating
+       point sees the full tail and no amplitude (1.46% frequency error at tt in the first circuit).
+     - medium
+     - Sweep the describing function over amplitude and tail current and close any amplitude loop in
+       Python from a .dc characterisation of its detector and error stage.
+     - The model is not built yet (``signoff/pending``).
+   * - R21
+     - A core of about 120 fF per node cannot reach the start-up loop gain of R17 (gm/Id of 6.6 and
+       4.8 per volt at ss_hot at that density).
+     - high
+     - The core keeps its first size (about 235 fF per node) and the band window is closed by the
+       tracking unit.
+     - ``core_ac`` prints 235 fF of core per node (exists).
+   * - R22
+     - Dense core devices do not fit the stack at ss, -20 C, 1.08 V, and would need ngate above vdd.
+     - high
+     - The first core's densities stay, the amplitude is held near 0.40 V, and ngate stays at least
+       0.16 V below vdd.
+     - Open, waits for the loop's revision of the tail (``signoff/pending``).
+   * - R23
+     - A level-shifted PMOS common mode tracks vdd and V_SGp one for one and leaves no window at the
+       ff, 85 C, 1.08 V crossing.
+     - high
+     - The PMOS pair stays DC cross-coupled.
+     - None needed while the PMOS pair is DC-coupled.
+   * - R24
+     - A MIM-coupled PMOS pair has nothing to hold the common mode while en is low and needs at
+       least 13 ns to recover.
+     - medium
+     - The PMOS pair stays DC cross-coupled, and its common mode settles through the pair itself.
+     - ``enable`` toggles en at ss_cold and ss_hot on the present tail (exists). With a loop it must run again.
+   * - R25
+     - A current-limited amplitude moves with the code (about 0.45 V at code 0, 0.68 V at code 7),
+       which alone spreads band_above by about 1.05.
+     - medium
+     - The loop holds the amplitude at every code, and its margin to the voltage limit is checked at
+       codes 0, 4 and 7.
+     - Open, waits for the loop (``signoff/pending``).
+
+Review of the tracking band unit
+--------------------------------
+
+The tracking unit changed the bank's architecture, so its first cut was reviewed against the
+specification and the band plan before the design went on. The review ran ``bank_compare`` at
+every corner and at all 16 crossings of process, passives, temperature and supply, and scratch
+ngspice runs of single devices, of the kit's RF model card and of a start-up transient at ff_cold.
+It found the faults below. It found no fault in the inversion of the MOS capacitor at ss, -20 C,
+1.08 V (0.68 V of overdrive), in the floating node behind an open switch (its level does not move
+the residue), in the gate line as an odd-mode ground, in the swing across the MOS capacitor (0.37
+of the node swing) or in pushing. It did not check mismatch of the bank, transient band runs at
+the crossings, the layout or extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R26
+     - Over the 16 crossings band_above fell to 8.089% (ss, bcs, -20 C, 1.08 V) and band_step rose
+       to 2.958% (ff, wcs, 85 C, 1.32 V), which leaves neither row 1.3% of its limit. About 2% of r
+       came from the supply, because the MOS capacitor gates sat on vdd.
+     - high
+     - The MOS capacitor gates and the open plates sit on ``level``, a reference inside the bank
+       that moves 36 mV to 65 mV over the supply range, and the unit was recentred.
+     - ``bank_compare`` at the four corners and, in a scratch copy, at the 16 crossings: lowest
+       band_above 8.179%, highest band_step 2.902%, spread of r 1.017 (was 1.045).
+       ``level_start`` shows the reference starting from a supply ramp at every corner.
+   * - R27
+     - The kit's MIM model has no bottom-plate capacitance and the bank had no plate wiring, so an
+       extracted plate of about 1 fF per unit would take band_above below 8% at the ss, bcs, -20 C
+       crossing and the 1-unit residue above 0.1.
+     - high
+     - An estimated plate load of 1.25 fF per unit on each plate in the bank schematic, switch gates
+       fed through 110 kohm so they follow the plate, 40 kohm plate pulls, and the unit recentred.
+     - ``bank_branch``: residue 0.073 to 0.092 at the four corners. The extracted bank must show
+       the same (``signoff/pending``).
+   * - R28
+     - The MOS capacitor with 2 um fingers was 15% larger on the kit's RF card than on the default
+       card, enough for band_step to reach 3.096% at a crossing.
+     - medium
+     - Seven fingers of 4.3 um cut the difference to 4.4%; the unit is centred with both cards
+       inside the window. The sign-off benches simulate on the default card.
+     - Scratch ``bank_compare`` at the 16 crossings on both cards: worst margins 2.2% on
+       band_above and 1.7% on band_step.
+   * - R29
+     - With the channel's non-quasi-static model and the bulk network of the RF card, the on-state
+       Q of a branch is 7.7 at ss_hot, below the 10 of the band plan, and the bank's loss at code 0
+       rises from 1.44 mS to 1.91 mS per node.
+     - medium
+     - Recorded, not fixed. A shorter MOS capacitor would raise Q but change the tracking. The
+       layout rings each MOS capacitor with substrate ties, and the core's code-0 loop gain must
+       be held against this loss.
+     - Scratch ``bank_branch`` with the RF card at ss_hot. Open in ``signoff/pending``.
+   * - R30
+     - During a full-tail start-up at ff_cold an open plate peaked at 1.84 V, so the switch saw
+       1.84 V drain to gate and drain to bulk against the kit's 1.6 V.
+     - medium
+     - Open plates are pulled to ``level`` instead of vdd.
+     - Scratch ``osc`` transient at ff_cold, codes 4 and 7: the open plate peaks at 1.33 V, the
+       switch at 1.13 V drain to source.
+
 Changes since the review
 ------------------------
 
-The core was sized up to reach the loop gain of R2 at ss_hot. It now takes 4.0 mA against the
-planned 2.0 mA to 3.0 mA and adds 235 fF per node against 150 fF, so the non-MIM share of the node
-is 31% against 20%. This change of budget has not been reviewed yet and is listed in
-``signoff/pending``. The band attempts also found that the spread of amplitude across the corners
-closes the band window, which the plan did not budget. The amplitude control that would fix it is
-a change of architecture and needs a review before it is built.
+The core was sized up to reach the loop gain of R2 at ss_hot. It takes 4.0 mA against the planned
+2.0 mA to 3.0 mA and adds 235 fF per node against 150 fF, so the non-MIM share of the node is 31%
+against 20%. The reviews of the first circuit (R16 to R25) accepted that core and closed the band
+window with the tracking unit instead of a smaller core. The amplitude loop of the revised plan is
+not in the product yet, because none of the three loops tried settles at every corner
+(``doc/failures.rst``). Its own review will follow once a loop is built.
