@@ -30,18 +30,20 @@ osc: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0 --out build/osc_tt
 	$(PYTHON) -m bakline.plot build/osc_tt/spec/osc/tt/osc.raw build/osc_tt.png
 
-# Draw the core from its script; it is always redrawn, so a patched script takes effect
+# Draw the core and the bank from their scripts; they are always redrawn, so a patched script takes effect
 gds:
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/bakline_core.py
+	$(KLAYOUT) -zz -r layout/bakline_bank.py
 
 # Check latch-up and wide-metal spacing on every drawn GDS
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/*.gds
 
-# Render the drawn core for the layout guide
+# Render each drawn block for the layout guide
 plot: gds
 	$(KLAYOUT) -zz -r layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/bakline_bank.gds -rd out=doc/bakline_bank.png
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -v tests

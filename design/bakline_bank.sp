@@ -111,13 +111,4 @@ XRN2 plate_n2 pull2 vss rhigh w=0.5u l=15u       ; same as XRP0
 XGP2 switch_p2 drive2 vss rhigh w=0.5u l=40u     ; same as XGP0
 XGN2 switch_n2 drive2 vss rhigh w=0.5u l=40u     ; same as XGP0
 
-* estimated plate wiring
-* These are estimates, not extraction: 1.25 fF for each unit on each plate (the Metal5 plate route
-* and the via stack down to the switch drains), to be removed once the bank is extracted.
-Cwire_p0 plate_p0 vss 1.25f
-Cwire_n0 plate_n0 vss 1.25f
-Cwire_p1 plate_p1 vss 2.5f
-Cwire_n1 plate_n1 vss 2.5f
-Cwire_p2 plate_p2 vss 5f
-Cwire_n2 plate_n2 vss 5f
 .ends bakline_bank
