@@ -43,7 +43,6 @@ rules: gds
 # Render each drawn block for the layout guide
 plot: gds
 	$(KLAYOUT) -zz -r layout/plot.py
-	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/bakline_bank.gds -rd out=doc/bakline_bank.png
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -v tests

@@ -106,3 +106,96 @@ You draw the core and check it with::
 ``make gds`` sets KLAYOUT_PATH to the kit's klayout folder, and the script stops with an error when a
 PCell cannot be made. The GDS is never committed. ``make test`` draws the core and runs the rules
 before the sign-off of every configuration.
+
+Bank layout
+===========
+
+The band bank (``bakline_bank``) is drawn by ``layout/bakline_bank.py`` in the same way as the core. It
+draws exactly the schematic ``design/bakline_bank.sp``, whose plate wiring now comes from extraction.
+
+.. image:: bakline_bank.png
+
+Placement
+---------
+
+Each tank node has one column of seven tracking units, xp on the left and xn on the right, and the xn
+half is the mirror image of the xp half about the centre line. From the outside in, a unit row holds
+the unit MIM, its switch turned upright with the gate bus toward the MIM, a channel of branch tracks,
+and the MOS capacitor. The MIM's bottom plate reaches the switch drains on three short Metal5 tabs.
+The rows, from bottom to top, belong to the branches 4, 4, 2, 1, 2, 4, 4, so every branch is
+symmetric about the centre row. The fixed MIMs XCF1 and XCF2 sit above the columns, and one
+TopMetal1 strip joins each column's top plates to its fixed MIM.
+
+================  ========  =========================================================
+Net               Layer     Route
+================  ========  =========================================================
+xp, xn            TopMet1   strip over the column's top plates
+plate, switch     Metal4    branch track in the channel, down to the branch resistor
+mos               Metal4    branch track in the channel, between the branch's rows
+gate2..gate0      Metal4    centre tracks, with a Metal2 bar across both halves per row
+pull, drive       Metal3    lines across both halves under the resistors
+================  ========  =========================================================
+
+The plate-pull and switch-gate resistors hang under the ends of their branch tracks, so that a track
+lands on its resistor's upper head. The bit inverters and the level reference form a block at the
+bottom, an NMOS row above a Metal3 channel and a flipped PMOS row below it. The PMOS of the gate and
+pull inverters share one NWell on ``level``, and the others share one on ``vdd``.
+
+Every MOS capacitor is ringed by ptap1 bars, and the rings of each column are joined by a Metal1 spine
+that also holds the fixed MIMs' bottom plates and ends on the ptap1 bar over the bottom block's NMOS
+row. Each NWell has its own ntap1 bar.
+
+Ports
+-----
+
+============================  =========  ==============================================
+Port                          Layer      Place
+============================  =========  ==============================================
+xp, xn                        TopMet1    top plates of the fixed MIMs
+vdd, vss, band2..band0        Metal3     left ends of their channel tracks
+============================  =========  ==============================================
+
+Results
+-------
+
+These figures are from the run of ``signoff run signoff/bakline_bank.toml`` on the committed script
+(build/signoff/bakline_bank, signoff 1.6c) and from ``bank_steps`` on its extracted bank
+(``signoff sim signoff/bakline_bank.toml bank_steps``, run in ``/tmp/runs/banklayout/steps_ext``).
+
+=====================================  ===================================================
+Check                                  Result
+=====================================  ===================================================
+DRC (kit deck)                         pass, no violation
+LVS                                    pass
+``layout/rules.py``                    pass (LU.b farthest N+ 12.44 um from a tie)
+Extracted wiring, whole cell           713.6 fF
+Extracted wiring on xp                 15.5 fF
+Extracted wiring on xn                 15.5 fF
+Wiring on plate_p0, one unit           11.0 fF
+Wiring on plate_p1, two units          20.0 fF
+Wiring on plate_p2, four units         36.2 fF
+=====================================  ===================================================
+
+The wiring on a plate counts every extracted capacitor on that net. Most of it lies inside the switch
+(drain strips against source strips and the gate bus) and is the same for every unit. The 1-unit
+branch carries the most per unit, because its tracks run from the centre row down to its resistors
+alone.
+
+Binary weighting on the extracted bank (``bank_steps``):
+
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+1-unit branch step (fF)                51.55    54.80    54.90    47.77
+2-unit step over 1-unit step           2.0324   2.0307   2.0310   2.0342
+4-unit step over 1-unit step           4.1021   4.0979   4.0987   4.1063
+weight_error_pct, extracted            2.552    2.448    2.467    2.659
+weight_error_pct, schematic            0.665    0.567    0.558    0.780
+=====================================  =======  =======  =======  =======
+
+The schematic row has no plate wiring (``/tmp/runs/banklayout/steps_sch``). Every corner is under
+the 3% limit, but signoff still judges bank_weighting on the schematic, because the bench also holds
+``line_q5``, which is never drawn. The row stays open in ``signoff/pending``.
+
+You draw the bank with ``make gds`` and picture it with ``make plot``, which renders every drawn
+block with ``layout/plot.py``.

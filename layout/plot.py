@@ -1,9 +1,12 @@
-# Picture of the drawn core
+# Pictures of the drawn blocks
 import klayout.db as db
 import klayout.lay as lay
 
-source = globals().get("gds", "build/gds/bakline_core.gds")
-output = globals().get("out", "doc/bakline_core.png")
+BLOCKS = ["bakline_core", "bakline_bank"]
+if "gds" in globals():
+    pictures = [(globals()["gds"], globals().get("out", "doc/layout.png"))]
+else:
+    pictures = [(f"build/gds/{block}.gds", f"doc/{block}.png") for block in BLOCKS]
 
 # Show the layers that carry the design
 SHOWN = {
@@ -12,23 +15,28 @@ SHOWN = {
     (36, 0): 0xe08030, (126, 0): 0x606060, (128, 0): 0xff4080,
 }
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-index = view.load_layout(source, True)
-layout = view.cellview(index).layout()
-view.max_hier()
 
-# Draw each shown layer as a hatched outline
-for number, datatype in SHOWN:
-    layer = lay.LayerProperties()
-    layer.source = f"{number}/{datatype}@1"
-    layer.fill_color = layer.frame_color = SHOWN[(number, datatype)]
-    layer.dither_pattern = 5
-    layer.width = 1
-    view.insert_layer(view.end_layers(), layer)
-view.zoom_fit()
+def draw(source, output):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(source, True)
+    view.max_hier()
 
-print(f"writing {output}")
-view.save_image_with_options(output, 900, 800, 0, 0, 0, db.DBox(), True)
+    # Draw each shown layer as a hatched outline
+    for number, datatype in SHOWN:
+        layer = lay.LayerProperties()
+        layer.source = f"{number}/{datatype}@1"
+        layer.fill_color = layer.frame_color = SHOWN[(number, datatype)]
+        layer.dither_pattern = 5
+        layer.width = 1
+        view.insert_layer(view.end_layers(), layer)
+    view.zoom_fit()
+
+    print(f"writing {output}")
+    view.save_image_with_options(output, 900, 800, 0, 0, 0, db.DBox(), True)
+
+
+for source, output in pictures:
+    draw(source, output)
