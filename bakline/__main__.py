@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-from bakline import enable, measure, raw
+from bakline import enable, measure, raw, step
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
             "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -70,6 +70,13 @@ def run_enable(args):
             "startup_change_ns": (second - first) * 1e9}
 
 
+def run_iref_step(args):
+    path = os.path.join(folder(args), "iref_step.raw")
+    progress(args, f"reading {path}, step at {args.step_at * 1e9:g} ns, "
+                   f"stop {args.tstop * 1e9:g} ns")
+    return step.iref_step(path, args.step_at, args.tstop)
+
+
 def run_push(args):
     base = folder(args)
     low = setting(args.vdd_low, "SIGNOFF_VDD_LOW", "vdd_low")
@@ -87,7 +94,8 @@ def parser():
 
     # Add one command per bench
     for name, stop, action in (("osc", "40n", run_osc), ("lowq", "40n", run_lowq),
-                               ("push", "30n", run_push), ("enable", "48n", run_enable)):
+                               ("push", "30n", run_push), ("enable", "48n", run_enable),
+                               ("iref_step", "45n", run_iref_step)):
         bench = benches.add_parser(name)
         bench.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
         bench.add_argument("--tstop", type=spice_number, default=spice_number(stop),
@@ -97,6 +105,9 @@ def parser():
                                help="lower supply in V (default: $SIGNOFF_VDD_LOW)")
             bench.add_argument("--vdd-high", type=spice_number,
                                help="upper supply in V (default: $SIGNOFF_VDD_HIGH)")
+        elif name == "iref_step":
+            bench.add_argument("--step-at", type=spice_number, default=spice_number("30n"),
+                               help="time of the iref step (default: 30n)")
         else:
             bench.add_argument("--vdd", type=spice_number,
                                help="supply in V (default: $SIGNOFF_VDD)")

@@ -1,5 +1,5 @@
 * bakline cross-coupled core
-.subckt bakline_core vdd vss tail ngate xp xn
+.subckt bakline_core vdd vss tail ngate xp xn gp gn
 
 * PMOS pair, cross-coupled at DC
 XMP1 xp xn vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28   ; V_SG 0.74 V at ss -20 C and 2 mA keeps the drains above the NMOS and tail

@@ -1,20 +1,28 @@
 * bakline tail mirror and bias
-.subckt bakline_tail vdd vss iref en tail nbias ngate
+.subckt bakline_tail vdd vss iref en tail nbias ngate ctrl
 
 * diode reference, fed by iref while en is low too
 XMREF nbias nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2    ; 100 uA, the unit of every mirror below
 XRPIN iref nbias vss rppd w=2u l=2u                        ; pin isolation, about 300 ohm
 
-* tail device and enable switch
-XMTAIL tailm nbias vss vss sg13_lv_nmos w=160u l=0.3u ng=80  ; 40 times the reference, 4.0 mA
-XMEN tail en tailm vss sg13_lv_nmos w=108u l=0.13u ng=36     ; about 8 ohm on, 30 mV at 4.0 mA
-
-* PMOS copy of the reference for the replica
+* PMOS copy of the reference
 XMNP pbias nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2     ; copy of the reference, 100 uA
 XMPD pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4     ; PMOS diode at 100 uA, long for matching
-XMPM ngate pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4     ; 100 uA into the replica
 
-* replica of one core NMOS at its current density
+* tail diode on ctrl, trimmed by the level loop
+XMPT ctrl pbias vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8     ; 200 uA into the tail diode, the full setting
+XMTD ctrl ctrl vss vss sg13_lv_nmos w=24u l=0.13u ng=12    ; tail diode, one twentieth of the tail; 200 uA keeps the pole of ctrl above 300 MHz
+
+* tail device
+XMTAIL tail ctrl vss vss sg13_lv_nmos w=480u l=0.13u ng=240  ; 20 times the diode, 4.0 mA full; V_DS,sat 0.14 V at 1 mA and 85 C, short for a small gate
+
+* enable: hold ctrl at vss while en is low
+XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; inverter, static load only
+XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; inverter, static load only
+XMEN ctrl enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; on the gate, so no switch drop in the tail's headroom
+
+* replica of one core NMOS for ngate
+XMPM ngate pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4     ; 100 uA into the replica
 XMREP ngate ngate reps vss sg13_lv_nmos w=1.8u l=0.13u ng=1  ; 36 um / 20, 100 uA against 2 mA
-XRREP reps vss vss rppd w=1u l=6.5u                          ; 1.6 kohm, 0.16 V held across the tail
+XRREP reps vss vss rppd w=1u l=7.8u                        ; 2.0 kohm, puts the tail node 50 mV above V_DS,sat at ss 85 C
 .ends bakline_tail

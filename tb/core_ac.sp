@@ -9,8 +9,8 @@ Rloadp outp 0 50
 Rloadn outn 0 50
 
 * core and tail alone, for the core's own share of the node
-Xcore vdd 0 ctail cngate core_p core_n bakline_core
-Xbias vdd 0 ciref en ctail cnbias cngate bakline_tail
+Xcore vdd 0 ctail cngate core_p core_n cgp cgn bakline_core
+Xbias vdd 0 ciref en ctail cnbias cngate cctrl bakline_tail
 Icore_ref vdd ciref 100u
 Lcore_choke core_p core_n 1u
 Icore_drive core_n core_p dc 0 ac 1

@@ -12,6 +12,7 @@ import numpy as np
 VDD = 1.2
 TSTOP_OSC = 40e-9
 TSTOP_PUSH = 30e-9
+TSTOP_STEP = 45e-9
 FREQ = 5.2e9
 AMPLITUDE = 0.6
 OUTP = 0.2
@@ -85,6 +86,24 @@ def expected_startup():
     return FULL_AT + TAU * math.log(0.9) - EN_EDGE
 
 
+def step_envelope(before, after, overshoot, step_at=30e-9, peak_time=2e-9):
+    """Envelope that holds at before and answers a step at step_at like a second-order
+    system, peaking at overshoot times the step beyond after (0 gives no overshoot)."""
+    def shape(time):
+        since = np.maximum(time - step_at, 0.0)
+        if overshoot > 0:
+            log = math.log(overshoot)
+            zeta = -log / math.sqrt(math.pi ** 2 + log ** 2)
+            damped = math.pi / peak_time
+            decay = zeta * damped / math.sqrt(1 - zeta ** 2)
+            rest = np.exp(-decay * since) * (np.cos(damped * since)
+                                             + decay / damped * np.sin(damped * since))
+        else:
+            rest = np.exp(-since / (peak_time / 3))
+        return (after - (after - before) * rest) / AMPLITUDE
+    return shape
+
+
 def cases():
     """Every named case: file name and its vectors."""
     return {
@@ -102,6 +121,16 @@ def cases():
         "push_high.raw": osc_run(stop=TSTOP_PUSH, freq=5.2e9, seed=2),
         "push_growing.raw": osc_run(stop=TSTOP_PUSH,
                                     envelope=lambda time: growth(time, 35e-9, 10e-9)),
+        "step_up_20pct.raw": osc_run(stop=TSTOP_STEP, envelope=step_envelope(0.40, 0.44, 0.20)),
+        "step_down_30pct.raw": osc_run(stop=TSTOP_STEP,
+                                       envelope=step_envelope(0.40, 0.36, 0.30)),
+        "step_clean.raw": osc_run(stop=TSTOP_STEP, envelope=step_envelope(0.40, 0.44, 0.0)),
+        "step_too_small.raw": osc_run(stop=TSTOP_STEP,
+                                      envelope=step_envelope(0.40, 0.404, 0.20)),
+        "step_late.raw": osc_run(stop=TSTOP_STEP,
+                                 envelope=step_envelope(0.40, 0.44, 0.50, step_at=40e-9)),
+        "step_unsettled_before.raw": osc_run(stop=TSTOP_STEP,
+                                             envelope=lambda time: growth(time, 32e-9, 3e-9)),
     }
 
 

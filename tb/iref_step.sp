@@ -1,0 +1,36 @@
+bakline envelope response to a +10% step of iref at band code 4
+
+* device under test and its tank
+.include design/bakline.sp
+Xdut vdd 0 iref en band2 band1 band0 line_p line_n outp outn bakline
+Xline line_p line_n line_q5
+
+* supply, and iref stepped from 100 uA to 110 uA at 30 ns
+Vdd vdd 0 {vdd}
+Iref vdd iref pwl(0 100u 30n 100u 30.05n 110u)
+
+* enable at 1 ns, band code 4
+Ven en_source 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+Ren en_source en 1k
+Vband2 band2_source 0 {vdd}
+Rband2 band2_source band2 1k
+Vband1 band1_source 0 0
+Rband1 band1_source band1 1k
+Vband0 band0_source 0 0
+Rband0 band0_source band0 1k
+
+* 50 ohm loads
+Rloadp outp 0 50
+Rloadn outn 0 50
+
+* differential kick from the tank's own thermal noise, seeded
+Ikick line_p line_n dc 0 trrandom(2 10p 0 2u)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(line_p) v(line_n)
+tran 2p 45n 0 2p
+write iref_step.raw v(line_p) v(line_n)
+.endc
+.end
