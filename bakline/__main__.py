@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-from bakline import enable, measure, raw, step
+from bakline import enable, headroom, measure, raw, step
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
             "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -77,6 +77,13 @@ def run_iref_step(args):
     return step.iref_step(path, args.step_at, args.tstop)
 
 
+def run_headroom(args):
+    base = folder(args)
+    vdd = setting(args.vdd, "SIGNOFF_VDD", "supply voltage")
+    progress(args, f"reading headroom_code0, 4 and 7 in {base}, stop {args.tstop * 1e9:g} ns")
+    return headroom.headroom(base, vdd, args.tstop)
+
+
 def run_push(args):
     base = folder(args)
     low = setting(args.vdd_low, "SIGNOFF_VDD_LOW", "vdd_low")
@@ -95,7 +102,8 @@ def parser():
     # Add one command per bench
     for name, stop, action in (("osc", "40n", run_osc), ("lowq", "40n", run_lowq),
                                ("push", "30n", run_push), ("enable", "48n", run_enable),
-                               ("iref_step", "45n", run_iref_step)):
+                               ("iref_step", "45n", run_iref_step),
+                               ("headroom", "40n", run_headroom)):
         bench = benches.add_parser(name)
         bench.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
         bench.add_argument("--tstop", type=spice_number, default=spice_number(stop),

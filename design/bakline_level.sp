@@ -27,7 +27,7 @@ XRZ integ integ_z vss rppd w=0.5u l=6.3u                   ; 3.3 kohm, zero at 1
 XCINT integ_z vss cap_cmim w=17u l=17u                     ; 440 fF, the most that keeps ss_hot settling within 30 ns
 
 * floor of integ just below the steal threshold, so start-up does not wind it up
-XMCL vdd gate_cm integ vss sg13_lv_nmos w=10u l=0.13u ng=5  ; follower from the gate common mode
+XMCL vdd gate_cm integ vss sg13_lv_nmos w=2u l=0.13u ng=1  ; follower from the gate common mode; at the floor the steal takes 3% to 9% of the diode
 
 * steal from the tail diode
 XMST ctrl integ steal_s vss sg13_lv_nmos w=4u l=0.3u ng=2  ; takes up to 170 uA of the diode's 200 uA

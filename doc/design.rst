@@ -17,17 +17,21 @@ Block              Subcircuit           Contents
 core               bakline_core         PMOS pair 56 um, cross-coupled at DC; NMOS pair 36 um,
                                         cross-coupled through 200 fF MIMs, gates biased from ngate
                                         through 5 kohm rppd; all at L = 0.13 um
-tail mirror        bakline_tail         100 uA diode reference, 4.0 mA tail device with its enable
-                                        switch on the drain side, PMOS copy of the reference that
-                                        feeds the ngate replica (one core NMOS scaled to 100 uA over
-                                        a 1.6 kohm rppd)
+tail mirror        bakline_tail         100 uA diode reference, 200 uA tail diode on ctrl, 480 um /
+                                        0.13 um tail device (4.0 mA full), enable switch on ctrl,
+                                        PMOS copies of the reference, ngate replica (one core NMOS
+                                        scaled to 100 uA over a 2.0 kohm rppd)
+amplitude loop     bakline_level        detector pair on gp and gn against a reference pair at their
+                                        common mode, 4.2 kohm offset resistor, integrator (440 fF,
+                                        3.3 kohm zero), steal device on ctrl, floor of the integrator
 band bank          bakline_bank         497 fF fixed MIM and branches of 1, 2 and 4 units of 60.6 fF
                                         on each node, a differential switch between the bottom plates
 buffer (two)       bakline_buffer       96 fF input MIM, 20 kohm rppd gate bias to vdd, 40 um NMOS
                                         follower, 2 mA sink on nbias behind its enable switch, 1.9 pF
                                         output MIM
-top level          bakline              the five blocks and estimated wire loads (20 fF on each tank
-                                        node, 30 fF on tail, nbias and ngate, 50 fF on each output)
+top level          bakline              the six blocks and estimated wire loads (20 fF on each tank
+                                        node, 3 fF on gp and gn, 30 fF on tail, nbias, ngate and
+                                        ctrl, 50 fF on each output)
 line (testbench)   line_q5, line_q1p84  24-section RLGC ladders from ``design/line.py``, 4.428 mm
 =================  ===================  ===============================================================
 
@@ -53,37 +57,78 @@ Bias and enable
 
 The line shorts line_p to line_n at DC, so only the PMOS pair is cross-coupled at DC. It sets the
 drain common mode at vdd - V_SGp. The NMOS gates are coupled through MIM and held at ngate, which a
-replica of one core NMOS at the same current density sets 0.16 V above the tail node's target. The
-reference current flows while en is low, so nbias and ngate are already charged when en rises. The
-enable switches are in series with the drains of the tail and sink devices, because a switch in the
+replica of one core NMOS at the same current density sets 0.20 V above the tail node's target. The
+reference current flows while en is low, so nbias and ngate are already charged when en rises.
+
+The enable switch of the tail holds ctrl, the tail device's gate, at vss while en is low. It takes
+no part of the tail's headroom, and ctrl recharges from its 200 uA diode current in about 1 ns after
+en rises. The buffer sinks keep their switches in series with their drains, because a switch in the
 source couples the en edge into nbias through the large gate-source capacitance of the mirror.
+
+Amplitude loop
+--------------
+
+The loop holds the tank at about 0.40 V differential peak. Two NMOS devices on gp and gn share a
+source with a hold capacitor and rectify the gate swing. A matched pair at the gates' common mode
+(taken through two 20 kohm rppd) forms the reference branch. A 4.2 kohm rppd joins the two sources,
+so the branches carry equal current when the detector's source has risen by half the 25 uA sink
+current times that resistor. PMOS and NMOS mirrors compare the branch currents on an integrator,
+whose output drives a device that steals current from the tail diode. At zero amplitude the
+integrator rests at a floor just below the steal threshold, so start-up has the full tail.
+
+Because the set point is a resistor drop times a current from iref, it moves with the rppd corner
+(wcs at both ss corners, bcs at ff_cold) and with the detector's rectification, which is weaker
+when hot.
 
 Design benches
 --------------
 
-These benches carry no row. ``make design-benches`` runs them, and the figures below come from that
-run on the schematic.
+These benches carry no row. ``make design-benches`` runs them. The figures below come from
+``signoff sim`` runs of the named bench on the schematic.
 
-Core headroom and loop gain (``tb/core_ac.sp``, operating point and one .ac point at 5.2 GHz, band
-code 4, en high). Loop gain is -Re Y_node / G_line, so 1 is the threshold of oscillation.
+Core loop gain at full tail (``core_gain`` of ``signoff/bakline_core.toml``, core with its tail and
+level blocks, one .ac point at 5.2 GHz) and in the whole macro (``core_ac``, code 4 at 5.2 GHz and
+code 0 at its own resonance):
 
-============================  =======  =======  =======  =======
-Figure                        tt       ss_cold  ss_hot   ff_cold
-============================  =======  =======  =======  =======
-tail V_DS, V                  0.166    0.124    0.138    0.184
-NMOS V_DS, V                  0.352    0.213    0.236    0.494
-drain common mode, V          0.518    0.336    0.374    0.678
-node capacitance, fF          983      1054     1049     918
-core capacitance, fF          235      238      233      237
-core conductance, mS          -16.6    -15.1    -13.0    -18.8
-loop gain                     2.24     2.00     1.70     2.58
-============================  =======  =======  =======  =======
+===============================  =======  =======  =======  =======
+Figure                           tt       ss_cold  ss_hot   ff_cold
+===============================  =======  =======  =======  =======
+core_gain loop gain              2.11     1.89     1.67     2.48
+core_ac loop gain, code 4                 1.79     1.55
+core_ac loop gain, code 0                 1.36     1.17
+core_ac code 0 resonance, GHz             4.589    4.599
+===============================  =======  =======  =======  =======
 
-At ss_cold and 1.08 V the tail keeps 0.124 V and the NMOS 0.213 V, against the 0.15 V and 0.10 V
-of the headroom budget. The tail is 26 mV short, which costs some of its output resistance but
-leaves the start-up figures well inside their limit.
+Tail headroom, currents and voltage limit in oscillation (``headroom``, last 10 ns of 40 ns runs).
+V_DS,sat is PSP's saturation voltage of a copy of the tail device biased at the run's average gate
+and drain voltages. The voltage limit is 2 (V_CM - V_tail). The ff_cold run printed no figure,
+because code 7 still rings by 3.4% at 40 ns.
 
-Non-MIM share of the node at code 4, from ``core_ac`` and ``bank_branch``:
+================================  =======  =======  =======
+Figure                            tt       ss_cold  ss_hot
+================================  =======  =======  =======
+tail current, mA                  1.24     1.36     1.72
+core supply current, mA           1.31     1.41     1.77
+sink current, each, mA            1.87     1.66     1.69
+peak load current, mA             1.05     0.98     1.00
+sink over peak load               1.77     1.70     1.70
+tail V_DS, V                      0.297    0.198    0.187
+tail V_DS,sat, V                  0.137    0.118    0.152
+tail V_DS - V_DS,sat, V           0.161    0.080    0.035
+ngate, V                          0.904    0.913    0.888
+vdd - ngate, V                    0.296    0.167    0.192
+amplitude, code 0, V              0.392    0.335    0.274
+amplitude, code 4, V              0.405    0.358    0.394
+amplitude, code 7, V              0.414    0.369    0.420
+voltage limit, code 0, V          0.710    0.463    0.478
+voltage limit, code 4, V          0.720    0.477    0.523
+voltage limit, code 7, V          0.727    0.484    0.539
+================================  =======  =======  =======
+
+The amplitude at code 0 at ss_hot is not held: the loop gain there is 1.17 at full tail, and the
+oscillation limits itself at 0.27 V with the tail near triode.
+
+Non-MIM share of the node at code 4 in the first circuit, from ``core_ac`` and ``bank_branch``:
 
 ============================  =======  =======  =======
 Part, fF per node             tt       ss_cold  ff_cold
@@ -95,6 +140,8 @@ non-MIM total                 303      308      305
 share of the node             31%      29%      33%
 ============================  =======  =======  =======
 
-The band bank's own figures are in ``doc/bank.rst``. Enable toggled high, low and high
-(``tb/enable.sp``, en low from 16 ns to 24 ns) starts in 4.18 ns and then 4.25 ns at ss_cold, and in
-5.75 ns both times at ss_hot, so a second enable costs no bias recharge.
+The band bank's own figures are in ``doc/bank.rst``.
+
+The enable toggle bench (``tb/enable.sp``) printed no figure at ss_cold or ss_hot with the loop in
+place, because the amplitude after the second enable is still moving at 48 ns (9.9% and 4.6% over
+the last 5 ns).
