@@ -39,6 +39,7 @@ design-benches: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) core_ac --corner tt,ss_cold,ss_hot,ff_cold --out build/core_ac
 	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold --out build/headroom
 	$(SIGNOFF) sim $(CONFIG) bank_branch --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_branch
+	$(SIGNOFF) sim $(CONFIG) bank_compare --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_compare
 	$(SIGNOFF) sim $(CONFIG) enable --corner ss_cold,ss_hot --out build/enable
 
 clean:
