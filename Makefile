@@ -59,15 +59,19 @@ test: pytest gds rules signoff
 # Design benches with no row; their printed results are recorded in doc/design.rst
 design-benches: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) core_ac --corner tt,ss_cold,ss_hot,ff_cold --out build/core_ac
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold --out build/headroom
 	$(SIGNOFF) sim $(CONFIG) bank_branch --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_branch
 	$(SIGNOFF) sim $(CONFIG) bank_compare --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_compare
 	$(SIGNOFF) sim $(CONFIG) enable --corner ss_cold,ss_hot --out build/enable
 
 # Run osc, band and each block's shortest bench once at the crossings; the results go in doc/design.rst
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold
-crossings: $(STAMP)
+crossings: $(STAMP) gds
 	$(SIGNOFF) sim crossings/bakline.toml osc --corner $(CROSSINGS) --samples 0 --out build/crossings/osc
 	$(SIGNOFF) sim crossings/bakline.toml band --corner $(CROSSINGS) --samples 0 --out build/crossings/band
+	$(SIGNOFF) sim crossings/bakline_core.toml core_gain --corner $(CROSSINGS) --samples 0 --out build/crossings/core_gain
+	$(SIGNOFF) sim crossings/bakline_tail.toml tail_mirror --corner $(CROSSINGS) --samples 0 --out build/crossings/tail_mirror
+	$(SIGNOFF) sim crossings/bakline_bank.toml bank_steps --corner $(CROSSINGS) --samples 0 --out build/crossings/bank_steps
 
 clean:
 	rm -rf build

@@ -53,7 +53,7 @@ the switch overlap, the pull resistor and the plate wiring, in series with the M
 The switch gates reach their drive line through a resistor for each side of each branch. At 5.2 GHz
 the gate then follows the plate, so the gate-drain overlap no longer counts fully in the residue.
 An open 18 um switch presents 9.7 fF at its drain, 6.8 fF of it to the gate (device run
-``/tmp/runs/bank2/x/dev/sw.sp``, ff_cold, drain at 0.8 V). The resistor costs some on-state Q,
+scratch ngspice runs, not kept, ff_cold, drain at 0.8 V). The resistor costs some on-state Q,
 because the on-state channel couples to a gate that now has a resistive return. A longer resistor
 loses less but adds its own capacitance to the gate node and so more residue, and 110 kohm balances
 the two.
@@ -68,7 +68,7 @@ Level reference
 ---------------
 
 The unit's step depends on the voltage that its MOS capacitor and its open plates see. With both on
-vdd, r rose by about 2% from 1.08 V to 1.32 V (``/tmp/runs/bank2/x/orig``), which took most of the
+vdd, r rose by about 2% from 1.08 V to 1.32 V (scratch ngspice runs, not kept), which took most of the
 band window. The bank therefore makes its own level, ``level``, from a beta multiplier: a pair of
 NMOS with a ratio of 4 and a 50 kohm rppd set a PTAT current, and 16 times that current flows
 through a 15 um rppd into two diode-connected NMOS. The resistor's PTAT drop cancels the diodes'
@@ -80,7 +80,7 @@ a fixed supply the crossings of MIM and MOS corners now move r by at most 0.8%, 
 moves it by about 1.1% (see Results). The open plates sit at the level rather than at vdd, which
 also keeps the switch terminals within their limits during start-up.
 
-Level at the operating point of the bank alone (plain ngspice runs in ``/tmp/runs/bank2/x/level``):
+Level at the operating point of the bank alone (plain ngspice runs in scratch ngspice runs, not kept):
 
 ========================  =======  =======
 Corner                    1.08 V   1.32 V
@@ -118,7 +118,7 @@ The kit has two parameter sets for sg13_lv_nmos. The sign-off benches simulate o
 otherwise. Which card describes the drawn capacitor better is open, so the RF card is counted as an
 uncertainty of the MOS capacitor. The RF card (rfmode=1) has other edge terms (dlq, dwq), and with
 2 um fingers it made the MOS capacitor 15% larger. The capacitor now has 7 fingers of 4.3 um, which
-cuts that difference to 4.4% for the same width (device runs in ``/tmp/runs/bank2/x/dev``, gate at
+cuts that difference to 4.4% for the same width (device runs in scratch ngspice runs, not kept, gate at
 0.85 V, tt), and it moves r up by 1.2% to 1.4% at every corner and crossing. The unit is centred so
 that both cards hold the band rows with margin. The RF card runs use a copy of the kit's MOS
 library in which the gate, bulk and junction resistances and the NQS switch are zeroed, so that
@@ -131,13 +131,13 @@ The default card is quasi-static and has no bulk network, so it overstates the o
 the RF card's NQS channel and bulk network (gate and junction resistances zeroed) on the MOS
 capacitors, the 1-unit branch has a Q of 10.6 at tt and 7.7 at ss_hot, and with the switches on
 that card as well 8.9 at tt and 6.6 at ss_hot (``bank_branch`` with plain ngspice in
-``/tmp/runs/bank2/x/br_nqs_a`` and ``br_nqs_b``). These are below the on-state Q of 10 that the
+scratch ngspice runs, not kept). These are below the on-state Q of 10 that the
 band plan allows. The layout must ring each MOS capacitor with substrate ties to keep the bulk
 network short.
 
 The bank's loss at code 0, where every branch is on, is what the core's code-0 loop gain must
 cover. It comes from a copy of ``bank_branch`` that also prints the code-0 admittance (plain
-ngspice in ``/tmp/runs/bank2/x/br_final``, ``br_nqs_a`` and ``br_nqs_b``):
+ngspice in scratch ngspice runs, not kept):
 
 =================================================  =======  =======  =======  =======
 Bank at code 0, per node                           tt       ss_cold  ss_hot   ff_cold
@@ -149,7 +149,7 @@ conductance, NQS on capacitors and switches (uS)   1576     1968     2220     11
 =================================================  =======  =======  =======  =======
 
 The first cut of the tracking unit gave 1426 uS and 1917 uS at ss_hot on the first and third rows
-(``/tmp/runs/bank2/x/br_orig`` and ``br_orig_nqs_a``), so the code-0 loss did not change.
+(scratch ngspice runs, not kept), so the code-0 loss did not change.
 
 Sizes
 -----
@@ -163,20 +163,19 @@ unit switch         sg13_lv_nmos w=20u l=0.13u ng=20                  7
 unit MOS capacitor  sg13_lv_nmos w=30.2u l=0.3u ng=7                  7
 switch gate         rhigh w=0.5u l=40u (about 110 kohm)               3
 plate pull          rhigh w=0.5u l=15u (about 40 kohm)                3
-plate wiring        1.25 fF per unit (estimate)                       3
 inverter            sg13_lv_nmos 0.5u/0.13u, sg13_lv_pmos 1u/0.13u    9 (shared by xp, xn)
 level reference     see ``design/bakline_bank.sp``                    1 (shared)
 ==================  ================================================  ====================
 
-The fixed MIM is retuned with its l, at 30 fF per um. It holds the node at code 4 at 984 fF
-(``bank_compare`` at tt), and it will be retuned once the amplitude loop sets the large-signal
-node. Every unit MIM, switch and MOS capacitor is its own instance, so each gets its own mismatch
+The fixed MIM is retuned with its l, at 30 fF per um, so that code 4 sits at 5.20 GHz in ``osc``
+at tt with the drawn core and the amplitude loop. Every unit MIM, switch and MOS capacitor is its own instance, so each gets its own mismatch
 draw. The switch has an even finger count, so its drains, on the plate, are the inner diffusions.
 
-The kit's cap_cmim has no bottom-plate capacitance, so the bank carries an estimate of the plate
-wiring (the Metal5 plate route and the via stack to the switch drains). It is 1.25 fF for each
-unit on each plate, and it goes once the bank is extracted. The route from each MIM to its
-switches must stay short.
+The kit's cap_cmim has no bottom-plate capacitance. While the bank was schematic it carried an
+estimate of the plate wiring of 1.25 fF for each unit on each plate, and the figures below were
+taken with that estimate. The drawn bank's extraction gives 9 fF to 11 fF for each unit, most of
+it inside the switch (``doc/layout.rst``), so the schematic no longer carries the estimate and the
+bank's rows are judged on its extraction.
 
 Testbenches
 -----------
@@ -209,7 +208,7 @@ It loads four copies of the bank (codes 0, 1, 2 and 4) each with its own ``line_
 the tank nodes with a 1 A ac current. The step of each branch is the capacitance at code 0 minus
 that with only its bit set, where the line cancels. It prints weight_error_pct, the larger
 magnitude of the errors of the 2-unit and 4-unit steps against 2 and 4 times the 1-unit step. The
-bank has no layout yet, so this row stays pending until the bank is drawn and extracted.
+bank is drawn, and the row is run on its extraction (``doc/layout.rst``).
 
 Results
 -------
@@ -238,7 +237,7 @@ plain unit, r                          0.05607  0.05744  0.05753  0.05399
 
 The same bench was run with plain ngspice at the 16 crossings of MOS corner (ss, ff), passive
 corner (bcs, wcs, resistors with capacitors), temperature (-20 C, 85 C) and supply (1.08 V,
-1.32 V), on both model cards (``/tmp/runs/bank2/x/final`` and ``final_rf``):
+1.32 V), on both model cards (scratch ngspice runs, not kept):
 
 =======================================  ==========  ==========  =======  ==========  ==========
 Crossing                                 band_above  band_step   r        above, RF   step, RF
@@ -262,7 +261,7 @@ mos_ff, wcs, 85 C, 1.32 V                8.534       2.902       0.05428  8.668 
 =======================================  ==========  ==========  =======  ==========  ==========
 
 Over the four corners and the 16 crossings, r spreads by 1.017 on the default card and by 1.019 on
-the RF card, against 1.045 for the first cut of the tracking unit (``/tmp/runs/bank2/x/orig``).
+the RF card, against 1.045 for the first cut of the tracking unit (scratch ngspice runs, not kept).
 Both rows hold with margin on both cards: band_above is at least 8.179% (2.2% above its limit,
 default card, ss with bcs, -20 C, 1.08 V) and band_step at most 2.949% (1.7% below its limit, RF
 card, ff with wcs, 85 C, 1.32 V). Most of the remaining spread is the supply, which still moves the
@@ -296,12 +295,12 @@ pull conductance, open branch, uS      18-19    13-14    17       22
 
 The residue stays under 0.1 of the branch MIM at every corner with the plate wiring counted. Note
 that with the switches on the RF card as well, the 1-unit residue at ff_cold reaches 0.100
-(``/tmp/runs/bank2/x/br_nqs_b``), so the card of the switch is the next thing to settle.
+(scratch ngspice runs, not kept), so the card of the switch is the next thing to settle.
 
 Start-up at full amplitude (plain ngspice transients of the macro at ff_cold with the present tail,
-codes 4 and 7, 40 ns, in ``/tmp/runs/bank2/t``): the differential amplitude peaks at 1.10 V and
+codes 4 and 7, 40 ns, in scratch ngspice runs, not kept): the differential amplitude peaks at 1.10 V and
 1.18 V. An open plate then reaches at most 1.33 V (the first cut reached 1.84 V with its plates on
-vdd, ``/tmp/runs/review_bank/t``), and the
+vdd, scratch ngspice runs, not kept), and the
 open switch sees at most 1.11 V drain to gate and 1.13 V drain to source, inside the kit's 1.6 V.
 At this amplitude the open plates draw about 1 uA each from the level, which falls by 22 mV at
 code 4 and by 42 mV at code 7. The amplitude loop will cut this, but the transient band sweep

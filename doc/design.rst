@@ -17,22 +17,29 @@ Block              Subcircuit           Contents
 core               bakline_core         PMOS pair 56 um, cross-coupled at DC; NMOS pair 36 um,
                                         cross-coupled through 200 fF MIMs, gates biased from ngate
                                         through 5 kohm rppd; all at L = 0.13 um
-tail mirror        bakline_tail         100 uA diode reference, 4.0 mA tail device with its enable
-                                        switch on the drain side, PMOS copy of the reference that
-                                        feeds the ngate replica (one core NMOS scaled to 100 uA over
-                                        a 1.6 kohm rppd)
-band bank          bakline_bank         474 fF fixed MIM and branches of 1, 2 and 4 tracking units on
-                                        each node, each a 99.7 fF MIM, a switch and a MOS capacitor
+tail mirror        bakline_tail         100 uA diode reference, 400 uA tail diode on ctrl with a
+                                        cascode from ngate, 480 um / 0.13 um tail device (4.0 mA
+                                        full), enable switch on ctrl, PMOS copies of the reference,
+                                        ngate replica (one core NMOS scaled to 100 uA over a 2.0 kohm
+                                        rppd)
+amplitude loop     bakline_level        degenerated detector pair on gp and gn against a reference
+                                        pair at their common mode, error current mirrored 40 times
+                                        as a steal from ctrl, steal limit from nbias
+band bank          bakline_bank         427 fF fixed MIM and branches of 1, 2 and 4 tracking units on
+                                        each node, each a 107 fF MIM, a switch and a MOS capacitor,
+                                        and the bank's own level reference (see ``doc/bank.rst``)
 buffer (two)       bakline_buffer       96 fF input MIM, 20 kohm rppd gate bias to vdd, 40 um NMOS
                                         follower, 2 mA sink on nbias behind its enable switch, 1.9 pF
                                         output MIM
-top level          bakline              the five blocks and estimated wire loads (20 fF on each tank
-                                        node, 30 fF on tail, nbias and ngate, 50 fF on each output)
+top level          bakline              the six blocks and estimated wire loads (20 fF on each tank
+                                        node, 3 fF on gp and gn, 30 fF on tail, nbias, ngate and
+                                        ctrl, 50 fF on each output)
 line (testbench)   line_q5, line_q1p84  24-section RLGC ladders from ``design/line.py``, 4.428 mm
 =================  ===================  ===============================================================
 
-The wire loads are estimates, not extraction. They stay in the top level until the layout brings
-its own extracted capacitance.
+The wire loads are estimates of the routes between blocks, not extraction. The core and the bank
+are drawn (``doc/layout.rst``), and every row of ``signoff/bakline.toml`` simulates their
+extracted netlists, while the tail mirror, the level loop and the buffers stay schematic.
 
 Ports
 -----
@@ -53,37 +60,82 @@ Bias and enable
 
 The line shorts line_p to line_n at DC, so only the PMOS pair is cross-coupled at DC. It sets the
 drain common mode at vdd - V_SGp. The NMOS gates are coupled through MIM and held at ngate, which a
-replica of one core NMOS at the same current density sets 0.16 V above the tail node's target. The
-reference current flows while en is low, so nbias and ngate are already charged when en rises. The
-enable switches are in series with the drains of the tail and sink devices, because a switch in the
+replica of one core NMOS at the same current density sets 0.20 V above the tail node's target. The
+reference current flows while en is low, so nbias and ngate are already charged when en rises.
+
+The enable switch of the tail holds ctrl, the tail device's gate, at vss while en is low. It takes
+no part of the tail's headroom, and ctrl recharges from its 400 uA diode current within about 1 ns
+after en rises. A cascode gated from ngate holds the tail diode's drain near the tail node's level,
+so that the short-channel diode and tail device see similar V_DS. The buffer sinks keep their switches in series with their drains, because a switch in the
 source couples the en edge into nbias through the large gate-source capacitance of the mirror.
+
+Amplitude loop
+--------------
+
+The loop holds the tank near 0.40 V differential peak by stealing current from the tail diode in
+proportion to the amplitude. Two NMOS devices on gp and gn share a source and rectify the gate
+swing, against a matched pair at the gates' common mode (taken through two 20 kohm rppd). Each
+branch has a 1 kohm rppd in its source leg to one 100 uA sink from nbias, so the detector's gain
+varies little over the corners. PMOS and NMOS mirrors take the difference of the branch currents
+into a small error diode, which is mirrored 40 times into the steal device on ctrl. A device on
+nbias in series with the steal limits it below the diode's 400 uA, so the overshoot at start-up
+cannot switch the tail off. While en is low the error diode is held off, so start-up begins with
+the full tail.
+
+The loop is proportional. It has no integrator, because each integrating loop that was tried either
+settled too slowly at ss or rang at ff_cold (``doc/failures.rst``). The held amplitude therefore
+rises with the steal that each corner and code needs: about 0.36 V at ss_hot and 0.54 V at ff_cold
+at code 4, and it spreads by more than the ±10% of the budget over codes 0 to 7 at ss_hot.
 
 Design benches
 --------------
 
-These benches carry no row. ``make design-benches`` runs them, and the figures below come from that
-run on the schematic.
+These benches carry no row. ``make design-benches`` runs them. The figures below come from
+``signoff sim`` runs of the named bench on the schematic.
 
-Core headroom and loop gain (``tb/core_ac.sp``, operating point and one .ac point at 5.2 GHz, band
-code 4, en high). Loop gain is -Re Y_node / G_line, so 1 is the threshold of oscillation.
+Core loop gain at full tail (``core_gain`` of ``signoff/bakline_core.toml``, core with its tail and
+level blocks, one .ac point at 5.2 GHz) and in the whole macro (``core_ac``, code 4 at 5.2 GHz and
+code 0 at its own resonance):
 
-============================  =======  =======  =======  =======
-Figure                        tt       ss_cold  ss_hot   ff_cold
-============================  =======  =======  =======  =======
-tail V_DS, V                  0.166    0.124    0.138    0.184
-NMOS V_DS, V                  0.352    0.213    0.236    0.494
-drain common mode, V          0.518    0.336    0.374    0.678
-node capacitance, fF          983      1054     1049     918
-core capacitance, fF          235      238      233      237
-core conductance, mS          -16.6    -15.1    -13.0    -18.8
-loop gain                     2.24     2.00     1.70     2.58
-============================  =======  =======  =======  =======
+===============================  =======  =======  =======  =======
+Figure                           tt       ss_cold  ss_hot   ff_cold
+===============================  =======  =======  =======  =======
+core_gain loop gain              2.11     1.89     1.67     2.48
+core_ac loop gain, code 4                 1.79     1.55
+core_ac loop gain, code 0                 1.36     1.17
+core_ac code 0 resonance, GHz             4.589    4.599
+===============================  =======  =======  =======  =======
 
-At ss_cold and 1.08 V the tail keeps 0.124 V and the NMOS 0.213 V, against the 0.15 V and 0.10 V
-of the headroom budget. The tail is 26 mV short, which costs some of its output resistance but
-leaves the start-up figures well inside their limit.
+Tail headroom, currents and voltage limit in oscillation (``headroom``, last 10 ns of 40 ns runs).
+V_DS,sat is PSP's saturation voltage of a copy of the tail device biased at the run's average gate
+and drain voltages. The voltage limit is 2 (V_CM - V_tail). The ff_cold run printed no figure,
+because code 7 still rings by 3.4% at 40 ns.
 
-Non-MIM share of the node at code 4, from ``core_ac`` and ``bank_branch``:
+================================  =======  =======  =======
+Figure                            tt       ss_cold  ss_hot
+================================  =======  =======  =======
+tail current, mA                  1.24     1.36     1.72
+core supply current, mA           1.31     1.41     1.77
+sink current, each, mA            1.87     1.66     1.69
+peak load current, mA             1.05     0.98     1.00
+sink over peak load               1.77     1.70     1.70
+tail V_DS, V                      0.297    0.198    0.187
+tail V_DS,sat, V                  0.137    0.118    0.152
+tail V_DS - V_DS,sat, V           0.161    0.080    0.035
+ngate, V                          0.904    0.913    0.888
+vdd - ngate, V                    0.296    0.167    0.192
+amplitude, code 0, V              0.392    0.335    0.274
+amplitude, code 4, V              0.405    0.358    0.394
+amplitude, code 7, V              0.414    0.369    0.420
+voltage limit, code 0, V          0.710    0.463    0.478
+voltage limit, code 4, V          0.720    0.477    0.523
+voltage limit, code 7, V          0.727    0.484    0.539
+================================  =======  =======  =======
+
+The amplitude at code 0 at ss_hot is not held: the loop gain there is 1.17 at full tail, and the
+oscillation limits itself at 0.27 V with the tail near triode.
+
+Non-MIM share of the node at code 4 in the first circuit, from ``core_ac`` and ``bank_branch``:
 
 ============================  =======  =======  =======
 Part, fF per node             tt       ss_cold  ff_cold
@@ -95,6 +147,8 @@ non-MIM total                 303      308      305
 share of the node             31%      29%      33%
 ============================  =======  =======  =======
 
-The band bank's own figures are in ``doc/bank.rst``. Enable toggled high, low and high
-(``tb/enable.sp``, en low from 16 ns to 24 ns) starts in 4.18 ns and then 4.25 ns at ss_cold, and in
-5.75 ns both times at ss_hot, so a second enable costs no bias recharge.
+The band bank's own figures are in ``doc/bank.rst``.
+
+The enable toggle bench (``tb/enable.sp``) printed no figure at ss_cold or ss_hot with the loop in
+place, because the amplitude after the second enable is still moving at 48 ns (9.9% and 4.6% over
+the last 5 ns).

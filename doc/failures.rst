@@ -101,9 +101,8 @@ Amplitude loop
 --------------
 
 The revised plan holds the tank amplitude at about 0.40 V with a loop that trims the tail, so that
-band_above stops following the amplitude and iref_step_overshoot can be measured. Three loops
-were built and run on the schematic. None is in the product yet, so the macro still runs on the
-first circuit's tail, and band_above and iref_step_overshoot stay in ``signoff/pending``.
+band_above stops following the amplitude and iref_step_overshoot can be measured. Four loops were
+built and run on the schematic, and the fourth is in the product.
 
 Attempt 1 was an integrating loop. A detector pair on the NMOS gate nodes gp and gn, against a
 matched pair at their common mode with a 4.2 kohm offset, fed an integrator of 440 fF with a
@@ -132,6 +131,19 @@ at ss_hot, and squegged at ff_cold at 6 and 8 times. The cause lies in the tail,
 at ss_hot the tail node sits at 0.19 V and the tail is in triode, so the tail limits the amplitude
 by itself and the loop's gain there is a fraction of its gain at ff_cold. The tail must keep its
 headroom at the held current before one loop gain can serve every corner.
+
+Attempt 4 is the product's loop. The tail diode carries 400 uA at a ratio of 10 with a cascode from
+ngate, so its drain sits near the tail node and the ratio holds at ss_hot, and the ctrl pole stays
+high at ff_cold where the loop leaves the diode about 60 uA. The degenerated detector of attempt 3
+has equal widths, its error current is mirrored 40 times as the steal, and a device on nbias limits
+the steal so the start-up overshoot cannot stop the oscillator (without it the loop took the whole
+tail at ff_cold and the oscillation stopped and restarted). At 48 times the loop rang at ff_cold.
+``band`` settles at every corner and meets every band row, and iref_step gives 10% to 17%. Two
+budget items are still missed. The held amplitude rises with the steal that each corner and code
+needs (0.36 V at ss_hot to 0.54 V at ff_cold at code 4, and -24% to +22% over codes 0 to 7 at
+ss_hot, against ±10%), and a slow integrator beside the proportional path wound up on the start-up
+overshoot in every form tried. Mirror offsets in the loop leave about 86 uA of steal at zero
+amplitude at ss_hot, which is most of the 12.7% to 28.3% of tail_mirror_error against 10%.
 
 Band unit against the supply
 ----------------------------

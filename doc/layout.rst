@@ -160,7 +160,7 @@ Results
 
 These figures are from the run of ``signoff run signoff/bakline_bank.toml`` on the committed script
 (build/signoff/bakline_bank, signoff 1.6c) and from ``bank_steps`` on its extracted bank
-(``signoff sim signoff/bakline_bank.toml bank_steps``, run in ``/tmp/runs/banklayout/steps_ext``).
+(``signoff sim signoff/bakline_bank.toml bank_steps``, a run outside the sign-off).
 
 =====================================  ===================================================
 Check                                  Result
@@ -193,7 +193,7 @@ weight_error_pct, extracted            2.552    2.448    2.467    2.659
 weight_error_pct, schematic            0.665    0.567    0.558    0.780
 =====================================  =======  =======  =======  =======
 
-The schematic row has no plate wiring (``/tmp/runs/banklayout/steps_sch``). Every corner is under
+The schematic row has no plate wiring (a scratch run of the same bench). Every corner is under
 the 3% limit, but signoff still judges bank_weighting on the schematic, because the bench also holds
 ``line_q5``, which is never drawn. The row stays open in ``signoff/pending``.
 

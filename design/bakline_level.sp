@@ -1,0 +1,35 @@
+* bakline amplitude level loop
+.subckt bakline_level vdd vss nbias en gp gn ctrl
+
+* gate common mode of gp and gn
+XRM1 gp gate_cm vss rppd w=0.5u l=38u                      ; 20 kohm, light against the 5 kohm gate bias
+XRM2 gn gate_cm vss rppd w=0.5u l=38u                      ; same as XRM1
+
+* degenerated detector on the gates, reference pair at their common mode
+XMD1 det_d gp det_s vss sg13_lv_nmos w=4u l=0.13u ng=1     ; small gate, estimated under 3 fF against the 5 fF allowed at the tank node
+XMD2 det_d gn det_s vss sg13_lv_nmos w=4u l=0.13u ng=1     ; same as XMD1, the pair rectifies both half cycles
+XMR1 ref_d gate_cm ref_s vss sg13_lv_nmos w=4u l=0.13u ng=1  ; matches XMD1, so the branches balance at zero amplitude
+XMR2 ref_d gate_cm ref_s vss sg13_lv_nmos w=4u l=0.13u ng=1  ; same as XMR1
+XCDET det_s vss cap_cmim w=4u l=4u                         ; 25 fF hold, filters the 2 f0 ripple
+XRDD det_s sink vss rppd w=0.5u l=1.9u                     ; 1 kohm, linearizes the detector over the corners
+XRDR ref_s sink vss rppd w=0.5u l=1.9u                     ; same as XRDD
+XMB sink nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2       ; 100 uA shared by the two branches
+
+* difference of the branch currents into the error diode
+XMPA det_d det_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8    ; wide for a low V_SG, keeps the detector saturated at ss
+XMPB err det_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8      ; detector current into err
+XMPC ref_d ref_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8    ; same as XMPA
+XMPE ref_n ref_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8    ; copy of the reference current
+XMNA ref_n ref_n vss vss sg13_lv_nmos w=2u l=0.3u ng=1     ; NMOS diode for that copy
+XMNB err ref_n vss vss sg13_lv_nmos w=2u l=0.3u ng=1       ; reference current out of err
+XMSD err err vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; error diode, short like XMST for a small gate load on err
+
+* proportional steal from the tail diode
+XMST ctrl err steal_s vss sg13_lv_nmos w=80u l=0.13u ng=40  ; 40 times the error current; 48 times rings at ff_cold
+XMSL steal_s nbias vss vss sg13_lv_nmos w=24u l=0.3u ng=12  ; limits the steal below the 400 uA diode current, so the start-up overshoot cannot stop the oscillator
+
+* hold err at vss while en is low
+XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; inverter, static load only
+XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; inverter, static load only
+XMRS err enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; pulls the error diode off
+.ends bakline_level
