@@ -6,7 +6,7 @@ XRM1 gp gate_cm vss rppd w=0.5u l=38u                      ; 20 kohm, light agai
 XRM2 gn gate_cm vss rppd w=0.5u l=38u                      ; same as XRM1
 
 * degenerated detector on the gates, reference pair at their common mode
-XMD1 det_d gp det_s vss sg13_lv_nmos w=4u l=0.13u ng=1     ; small gate, estimated under 3 fF against the 5 fF allowed at the tank node
+XMD1 det_d gp det_s vss sg13_lv_nmos w=4u l=0.13u ng=1     ; small gate, about 8 fF on gp and about 3.5 fF seen from the tank node, against 5 fF allowed
 XMD2 det_d gn det_s vss sg13_lv_nmos w=4u l=0.13u ng=1     ; same as XMD1, the pair rectifies both half cycles
 XMR1 ref_d gate_cm ref_s vss sg13_lv_nmos w=4u l=0.13u ng=1  ; matches XMD1, so the branches balance at zero amplitude
 XMR2 ref_d gate_cm ref_s vss sg13_lv_nmos w=4u l=0.13u ng=1  ; same as XMR1
@@ -25,8 +25,8 @@ XMNB err ref_n vss vss sg13_lv_nmos w=2u l=0.3u ng=1       ; reference current o
 XMSD err err vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; error diode, short like XMST for a small gate load on err
 
 * proportional steal from the tail diode
-XMST ctrl err steal_s vss sg13_lv_nmos w=80u l=0.13u ng=40  ; 40 times the error current; 48 times rings at ff_cold
-XMSL steal_s nbias vss vss sg13_lv_nmos w=24u l=0.3u ng=12  ; limits the steal below the 400 uA diode current, so the start-up overshoot cannot stop the oscillator
+XMST ctrl err steal_s vss sg13_lv_nmos w=64u l=0.13u ng=32  ; 32 times the error current; 40 times rings at ss, -20 C, 1.32 V and 48 times at ff_cold
+XMSL steal_s nbias vss vss sg13_lv_nmos w=24u l=0.3u ng=12  ; six times the reference, so the steal stops near 600 uA; that is above the diode feed, so a long overshoot can still starve the tail
 
 * hold err at vss while en is low
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; inverter, static load only

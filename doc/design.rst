@@ -23,7 +23,7 @@ tail mirror        bakline_tail         100 uA diode reference, 400 uA tail diod
                                         ngate replica (one core NMOS scaled to 100 uA over a 2.0 kohm
                                         rppd)
 amplitude loop     bakline_level        degenerated detector pair on gp and gn against a reference
-                                        pair at their common mode, error current mirrored 40 times
+                                        pair at their common mode, error current mirrored 32 times
                                         as a steal from ctrl, steal limit from nbias
 band bank          bakline_bank         427 fF fixed MIM and branches of 1, 2 and 4 tracking units on
                                         each node, each a 107 fF MIM, a switch and a MOS capacitor,
@@ -77,10 +77,11 @@ proportion to the amplitude. Two NMOS devices on gp and gn share a source and re
 swing, against a matched pair at the gates' common mode (taken through two 20 kohm rppd). Each
 branch has a 1 kohm rppd in its source leg to one 100 uA sink from nbias, so the detector's gain
 varies little over the corners. PMOS and NMOS mirrors take the difference of the branch currents
-into a small error diode, which is mirrored 40 times into the steal device on ctrl. A device on
-nbias in series with the steal limits it below the diode's 400 uA, so the overshoot at start-up
-cannot switch the tail off. While en is low the error diode is held off, so start-up begins with
-the full tail.
+into a small error diode, which is mirrored 32 times into the steal device on ctrl. A device on
+nbias in series with the steal bounds it near 600 uA. That bound lies above the diode's feed (354 uA
+at ss_hot, 478 uA at ff_cold), so a long overshoot can still starve the tail. While en is low the
+error diode is held off, but mirror offsets leave 71 uA to 105 uA of steal at zero amplitude within
+about 3 ns of en, so start-up begins with about three quarters of the full tail.
 
 The loop is proportional. It has no integrator, because each integrating loop that was tried either
 settled too slowly at ss or rang at ff_cold (``doc/failures.rst``). The held amplitude therefore

@@ -132,27 +132,27 @@ name the bench that covers each one.
      - high
      - The tail becomes a current source at the current that the amplitude loop settles to, with
        V_DS at least V_DS,sat + 50 mV at every corner, the enable switch's drop counted.
-     - Open. Three loops were tried and each showed that the tail must keep its headroom at the held current (``doc/failures.rst``, Amplitude loop). ``core_ac`` prints the tail V_DS at the DC point (0.166 V at tt). Listed in ``signoff/pending``.
+     - Partly. The tail diode's cascode and the loop's steal set the tail current (``doc/design.rst``). ``headroom`` at ss_hot, run on the schematic core before the core was drawn, gives a tail V_DS of 0.201 V against V_DS,sat 0.150 V (0.051 V margin) and ss_cold 0.085 V. tt and ff_cold are not run yet (``signoff/pending``).
    * - R12
      - The amplitude was voltage-limited at every corner (0.57 V at ss_hot to 1.06 V at ff_cold), and
        the frequency falls by about 4.7% per volt of amplitude, which compressed band_above at ff_cold.
      - high
      - An amplitude loop holds about 0.40 V at every corner and code, at least 20% below the voltage
        limit, with the full tail at start-up.
-     - Open. ``osc`` prints the amplitude at every corner (0.88 V at tt on the drawn core); band_above stays in ``signoff/pending`` (7.60% at ff_cold).
+     - Met on the rows. ``band`` settles at every corner and meets every band row. The held amplitude is 0.36 V to 0.54 V at code 4, which misses the ±10% budget (``signoff/pending``).
    * - R13
      - The MIM and MOS corners alone moved r by 1.096 on a node that was 31% non-MIM, against a window
        of 1.107.
      - high
      - A spread of r of at most 1.08 after extraction, with the amplitude held and a band unit that
        tracks the node (R18).
-     - Partly. ``bank_compare`` gives a spread of r of 1.017 over the four corners and, in a scratch copy, over the 16 crossings. ``band`` at every corner (exists). The spread after extraction waits for the drawn bank.
+     - ``bank_compare`` gives a spread of r of 1.017 over the four corners and, in a scratch copy, over the 16 crossings. ``band`` at every corner (exists). The spread on the extracted bank is not measured in the macro's transients, which run the bank's schematic (``signoff/pending``).
    * - R14
      - At ff_cold the weaker output needed 2.3 mA peak into 50 ohm while its sink carried 2.02 mA, so
        the follower cut off in each trough.
      - medium
      - Each sink at least 1.3 times the peak load current at every corner, with the held amplitude.
-     - Open, with the first circuit's sinks. Listed in ``signoff/pending``.
+     - ``headroom`` prints the sink over the peak load current: 1.70 at ss_hot and ss_cold in the first loop (runs on the schematic core). Not yet run with the present loop at tt and ff_cold (``signoff/pending``).
    * - R15
      - The documents stated the mirror ratios (4.0 mA core, 2 mA sinks) rather than what flows.
      - medium
@@ -163,14 +163,14 @@ name the bench that covers each one.
        a 0.50 V set point leaves the loop at full tail.
      - high
      - Set point about 0.40 V, at least 20% below the limit that remains.
-     - Open, waits for the loop (``signoff/pending``).
+     - ``headroom`` at ss_hot gives the amplitude at 0.56, 0.70 and 0.79 of the voltage limit at codes 0, 4 and 7, and ss_cold 0.804 at code 7 (schematic core). ss_cold code 7 misses the 20% margin by 0.4% (``signoff/pending``).
    * - R17
      - At code 0 the line's loss and the bank's on-state loss raise the node loss by about 23%, so a
        core with a loop gain of 1.39 at code 4 at ss_hot has about 1.11 at code 0 and needs about
        23 ns to settle.
      - high
      - Loop gain at full tail at least 1.6 at code 4 and 1.4 at code 0, at ss_cold and ss_hot.
-     - Open. ``core_ac`` prints the code-4 loop gain; the code-0 figure waits for the loop's revision of the tail (``signoff/pending``).
+     - Open. ``core_ac`` prints the loop gain at codes 4 and 0; the first loop's tail gave 1.55 and 1.17 at ss_hot (``signoff/pending``).
    * - R18
      - A 25% non-MIM share with a ±10% amplitude spread still gives a spread of r of about 1.09.
      - high
@@ -183,7 +183,7 @@ name the bench that covers each one.
      - medium
      - The amplitude at least 20% below the limit, and the step's size printed beside the overshoot;
        a step under 2% of the envelope fails.
-     - Open. The bench ``iref_step`` waits for the loop, and the row iref_step_overshoot is in ``signoff/pending``.
+     - ``iref_step`` at every corner prints step_pct and overshoot_pct and refuses a step under 2%: 10% to 17% overshoot in the sign-off run.
    * - R20
      - The model's benches read no other bench, so a describing function taken at the DC operating
        point sees the full tail and no amplitude (1.46% frequency error at tt in the first circuit).
@@ -203,7 +203,7 @@ name the bench that covers each one.
      - high
      - The first core's densities stay, the amplitude is held near 0.40 V, and ngate stays at least
        0.16 V below vdd.
-     - Open, waits for the loop's revision of the tail (``signoff/pending``).
+     - ``headroom`` prints ngate: vdd - ngate is 0.192 V at ss_hot and 0.168 V at ss_cold (schematic core).
    * - R23
      - A level-shifted PMOS common mode tracks vdd and V_SGp one for one and leaves no window at the
        ff, 85 C, 1.08 V crossing.
@@ -215,14 +215,14 @@ name the bench that covers each one.
        least 13 ns to recover.
      - medium
      - The PMOS pair stays DC cross-coupled, and its common mode settles through the pair itself.
-     - ``enable`` toggles en at ss_cold and ss_hot on the present tail (exists). With a loop it must run again.
+     - ``enable`` at ss_cold and ss_hot with the loop: start-ups of 3.36 ns and 3.50 ns at ss_cold, 3.85 ns and 4.01 ns at ss_hot (schematic core).
    * - R25
      - A current-limited amplitude moves with the code (about 0.45 V at code 0, 0.68 V at code 7),
        which alone spreads band_above by about 1.05.
      - medium
      - The loop holds the amplitude at every code, and its margin to the voltage limit is checked at
        codes 0, 4 and 7.
-     - Open, waits for the loop (``signoff/pending``).
+     - Open. The loop is proportional, and the held amplitude spreads by -24% to +22% over codes 0 to 7 at ss_hot (``band`` raw files read by a scratch script, schematic core). Listed in ``signoff/pending``.
 
 Review of the tracking band unit
 --------------------------------
@@ -290,12 +290,72 @@ the crossings, the layout or extraction.
      - Scratch ``osc`` transient at ff_cold, codes 4 and 7: the open plate peaks at 1.33 V, the
        switch at 1.13 V drain to source.
 
+Review of the amplitude loop
+----------------------------
+
+The loop in the product (the fourth of ``doc/failures.rst``) was reviewed against the
+specification and the plan once it held the band rows. The review ran copies of the sign-off
+``osc`` deck with 0 V probes on the steal, the tail and the diode, DC decks of the tail and the
+level loop with gate offsets of 3 sigma from the kit's threshold mismatch, and an .ac of the gate
+load. It found no fault in the voltage limit at code 4 (0.55 to 0.70 of the limit at ff_cold, ss_hot
+and the ff, 85 C, 1.08 V crossing), in the DC operating point (it converges at every corner run), in
+the hold of the error node while en is low, or in start-up at code 4 at ss_hot (4.2 ns). It did not
+run ``iref_step``, ``band``, mismatch samples, the enable toggle or most crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R31
+     - Mirror offsets in the error stage leave 71 uA to 105 uA of steal at zero amplitude at every
+       corner, 22% to 26% of the diode current, which is most of tail_mirror_error (0.9% at ss_hot
+       with the steal cut). One device at 3 sigma raises it to 138 uA; at ss_hot, code 0 the
+       start-up then takes 15.2 ns against the 12 ns budget and the output falls to -23.1 dBm.
+     - high
+     - A defined negative offset on the error node larger than the systematic error plus 3 sigma
+       (a sink of 6 uA to 8 uA from nbias), which then sets the amplitude, and matched V_DS and
+       longer devices in the error mirrors.
+     - Open (``signoff/pending``). ``osc`` and ``band`` at ss_hot with mismatch samples, and a DC
+       bench of the zero-amplitude steal with 3-sigma offsets, would cover it.
+   * - R32
+     - The steal bound is six times the reference, about 600 uA, above the diode feed (354 uA at
+       ss_hot, 478 uA at ff_cold). Fully driven, the steal leaves the tail 0.002 mA to 0.16 mA, and
+       the ff_cold start-up overshoot (1.15 V against 0.56 V) took the tail to 1.0 mA.
+     - medium
+     - Take the bound from a copy of the diode feed at about 0.8. The netlist comment now states the
+       bound as it is.
+     - Open (``signoff/pending``). A DC bench at full deflection printing the least tail current.
+   * - R33
+     - The ff_cold start-up envelope rings with a 2.8 ns period and decays with about 3 ns, a damping
+       ratio of about 0.15, and 48 times the error current rings, so the gain margin is about 1.2.
+     - medium
+     - Compensate the error node for a damping ratio of at least 0.5 and a gain margin of at least 2.
+     - Open (``signoff/pending``). ``iref_step`` gives 17% at worst against 25%; ``osc`` and
+       ``iref_step`` at ff_cold with mismatch samples would cover it.
+   * - R34
+     - While en is low the enable switch sinks the whole diode feed (354 uA to 478 uA) and the tail
+       leaks 25 uA to 86 uA, about 0.5 mW with the macro off.
+     - low
+     - Switch the feed itself off, or add a series switch.
+     - Open (``signoff/pending``). A DC operating point with en low printing the supply current.
+   * - R35
+     - The detector loads gp and gn with 7.8 fF to 8.1 fF, about 3.5 fF referred to the tank node
+       (5 fF with the gate route), against a comment that said under 3 fF.
+     - low
+     - The comment now gives the measured load; the tank-node load is to be measured directly.
+     - An .ac of the core with and without the level block (not in the project yet).
+
 Changes since the review
 ------------------------
 
-The core was sized up to reach the loop gain of R2 at ss_hot. It takes 4.0 mA against the planned
-2.0 mA to 3.0 mA and adds 235 fF per node against 150 fF, so the non-MIM share of the node is 31%
-against 20%. The reviews of the first circuit (R16 to R25) accepted that core and closed the band
-window with the tracking unit instead of a smaller core. The amplitude loop of the revised plan is
-not in the product yet, because none of the three loops tried settles at every corner
-(``doc/failures.rst``). Its own review will follow once a loop is built.
+The core was sized up to reach the loop gain of R2 at ss_hot. It takes 235 fF per node against the
+planned 150 fF, so the non-MIM share of the node is 31% against 20%. The reviews of the first
+circuit (R16 to R25) accepted that core and closed the band window with the tracking unit instead of
+a smaller core. The amplitude loop in the product is proportional, not the integrating loop of the
+plan, because no integrating loop settled at every corner within the 30 ns transients
+(``doc/failures.rst``).

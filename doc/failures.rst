@@ -135,10 +135,14 @@ headroom at the held current before one loop gain can serve every corner.
 Attempt 4 is the product's loop. The tail diode carries 400 uA at a ratio of 10 with a cascode from
 ngate, so its drain sits near the tail node and the ratio holds at ss_hot, and the ctrl pole stays
 high at ff_cold where the loop leaves the diode about 60 uA. The degenerated detector of attempt 3
-has equal widths, its error current is mirrored 40 times as the steal, and a device on nbias limits
-the steal so the start-up overshoot cannot stop the oscillator (without it the loop took the whole
-tail at ff_cold and the oscillation stopped and restarted). At 48 times the loop rang at ff_cold.
-``band`` settles at every corner and meets every band row, and iref_step gives 10% to 17%. Two
+has equal widths, its error current is mirrored as the steal, and a device on nbias bounds the
+steal (without it the loop took the whole tail at ff_cold and the oscillation stopped and
+restarted). At 48 times the loop rang at ff_cold. At 40 times ``band`` settled at every corner and
+met every band row, but the sign-off run then found the push run at ss_cold and 1.32 V still
+ringing (3.2% over the last 5 ns) and iref_step at 26.4% at ss_hot. Halving the error diode and the
+steal device at the same ratio, to move the error node's pole up, made it squeg (182% and 56% spans
+at ss_cold and 1.32 V), so that pole helps the damping. The product mirrors 32 times, which settles
+the ss_cold push run (scratch ``signoff sim`` of push and iref_step). Two
 budget items are still missed. The held amplitude rises with the steal that each corner and code
 needs (0.36 V at ss_hot to 0.54 V at ff_cold at code 4, and -24% to +22% over codes 0 to 7 at
 ss_hot, against ±10%), and a slow integrator beside the proportional path wound up on the start-up
