@@ -94,6 +94,10 @@ Design benches
 These benches carry no row. ``make design-benches`` runs them. The figures below come from
 ``signoff sim`` runs of the named bench on the schematic.
 
+The two tables below were taken with the first, integrating loop and its 200 uA tail diode, on the
+schematic core, before the core was drawn. The present loop and tail have not been run through
+these benches at every corner yet (``signoff/pending``).
+
 Core loop gain at full tail (``core_gain`` of ``signoff/bakline_core.toml``, core with its tail and
 level blocks, one .ac point at 5.2 GHz) and in the whole macro (``core_ac``, code 4 at 5.2 GHz and
 code 0 at its own resonance):
@@ -150,6 +154,32 @@ share of the node             31%      29%      33%
 
 The band bank's own figures are in ``doc/bank.rst``.
 
-The enable toggle bench (``tb/enable.sp``) printed no figure at ss_cold or ss_hot with the loop in
-place, because the amplitude after the second enable is still moving at 48 ns (9.9% and 4.6% over
-the last 5 ns).
+With the present loop on the schematic core, ``headroom`` gives a tail V_DS of 0.201 V against a
+V_DS,sat of 0.150 V at ss_hot (0.051 V of margin) and 0.085 V of margin at ss_cold, vdd - ngate of
+0.192 V and 0.168 V, and the amplitude at 0.56, 0.70 and 0.79 of the voltage limit at codes 0, 4
+and 7 at ss_hot (0.804 at code 7 at ss_cold). The enable toggle bench (``tb/enable.sp``) starts in
+3.36 ns and then 3.50 ns at ss_cold, and in 3.85 ns and 4.01 ns at ss_hot. These runs used the loop
+with its error current mirrored 40 times, before it was set to 32 times.
+
+Crossings
+---------
+
+``make crossings`` runs the benches at five crossings of the specification's ranges (``crossings/``):
+ss devices at -20 C and 1.32 V with wcs passives (ss_cold_high), ff devices at 85 C and 1.08 V with
+bcs passives (ff_hot_low), ss devices with bcs passives at -20 C and 85 C and 1.08 V (ss_bcs_cold,
+ss_bcs_hot), and ff devices with wcs passives at -20 C and 1.32 V (ff_wcs_cold). The block benches
+gave, on the extracted core and bank and the schematic tail:
+
+===================================  ============  ==========  ===========  ==========  ===========
+Figure                               ss_cold_high  ff_hot_low  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold
+===================================  ============  ==========  ===========  ==========  ===========
+core_gain loop gain (at least 1.6)   2.47          2.03        1.99         1.73        2.72
+bank_steps weight_error_pct (at      2.40          2.66        2.71         2.72        2.37
+most 3)
+tail_mirror error_pct (at most 10)   20.7          23.0        24.5         25.6        16.7
+===================================  ============  ==========  ===========  ==========  ===========
+
+The tail_mirror figures were taken with the loop's error current mirrored 40 times. The core and the
+bank hold their rows at every crossing, and the tail mirror misses as it does at the corners. The
+osc and band runs at the crossings were started and stopped before they finished, so the macro has
+not been run at the crossings with the present loop (``signoff/pending``).
