@@ -167,19 +167,27 @@ Crossings
 ``make crossings`` runs the benches at five crossings of the specification's ranges (``crossings/``):
 ss devices at -20 C and 1.32 V with wcs passives (ss_cold_high), ff devices at 85 C and 1.08 V with
 bcs passives (ff_hot_low), ss devices with bcs passives at -20 C and 85 C and 1.08 V (ss_bcs_cold,
-ss_bcs_hot), and ff devices with wcs passives at -20 C and 1.32 V (ff_wcs_cold). The block benches
-gave, on the extracted core and bank and the schematic tail:
+ss_bcs_hot), and ff devices with wcs passives at -20 C and 1.32 V (ff_wcs_cold). The figures below
+come from one run of each bench at the five crossings, with the loop at 32 times, the extracted
+core (and, in the block benches, the extracted bank) and the schematic tail:
 
 ===================================  ============  ==========  ===========  ==========  ===========
 Figure                               ss_cold_high  ff_hot_low  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold
 ===================================  ============  ==========  ===========  ==========  ===========
-core_gain loop gain (at least 1.6)   2.47          2.03        1.99         1.73        2.72
-bank_steps weight_error_pct (at      2.40          2.66        2.71         2.72        2.37
-most 3)
-tail_mirror error_pct (at most 10)   20.7          23.0        24.5         25.6        16.7
+osc frequency at code 4, GHz         5.065         5.338       5.347        5.349       5.052
+osc amplitude, V                     0.494         0.531       0.421        0.435       0.562
+osc pout, dBm                        -13.9         -14.6       -16.2        -16.6       -12.7
+osc startup, ns                      2.71          2.66        3.16         3.55        2.22
+band_error, %                        0.03          0.20        0.38         0.42        0.21
+band_above, %                        8.61          8.24        8.27         8.22        8.65
+band_below, %                        8.99          8.74        8.70         8.68        9.05
+band_step, %                         2.925         2.785       2.808        2.786       2.935
+core_gain loop gain                  2.47          2.03        1.99         1.73        2.72
+bank_steps weight_error_pct          2.40          2.66        2.71         2.72        2.37
+tail_mirror error_pct                17.7          18.7        21.2         21.7        13.2
 ===================================  ============  ==========  ===========  ==========  ===========
 
-The tail_mirror figures were taken with the loop's error current mirrored 40 times. The core and the
-bank hold their rows at every crossing, and the tail mirror misses as it does at the corners. The
-osc and band runs at the crossings were started and stopped before they finished, so the macro has
-not been run at the crossings with the present loop (``signoff/pending``).
+Every row that the corners hold also holds at the crossings, with band_above at 8.22% and band_step at
+2.935% as the closest. The tail mirror misses its 10% there as it does at the corners, for the reason
+given in ``signoff/pending``. The core_gain and bank_steps figures were run with the loop at 40
+times, which does not enter either bench at full tail.
