@@ -189,5 +189,6 @@ tail_mirror error_pct                17.7          18.7        21.2         21.7
 
 Every row that the corners hold also holds at the crossings, with band_above at 8.22% and band_step at
 2.935% as the closest. The tail mirror misses its 10% there as it does at the corners, for the reason
-given in ``signoff/pending``. The core_gain and bank_steps figures were run with the loop at 40
-times, which does not enter either bench at full tail.
+given in ``signoff/pending``. The core_gain figures were run with the loop at 40 times. Its
+bench holds the level loop, whose steal at zero amplitude (design review R31) depends on that ratio,
+so they can differ slightly from the present design. bank_steps holds no loop.
