@@ -102,7 +102,7 @@ specification's ranges (`crossings/`, outside CI). `make lines` regenerates the 
 rows in `signoff/bakline.toml`, and the drawn blocks with their DRC, LVS, extraction and own rows in
 `signoff/bakline_core.toml`, `bakline_bank.toml` and `bakline_tail.toml`. Only a run that ends
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in
-`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took about 30 minutes on 8 cores, most of it in the band sweep (eight 30 ns transients at each corner on the extracted core) and the planted faults.
+`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took 18 minutes on 8 cores, most of it in the band sweep (eight 30 ns transients at each corner on the extracted core) and the planted faults.
 
 ## Layout of the repository
 
