@@ -18,13 +18,6 @@ NAMES = (*measure.TANK, *measure.OUTPUTS, TAIL, NGATE, TAIL_CURRENT, CORE_CURREN
          FOLLOWERS["p"][0], FOLLOWERS["n"][0])
 
 
-def mean(time, values):
-    """Time average over the measurement window."""
-    part_time, part = measure.window(time, values, measure.MEASURE_WINDOW)
-    area = np.sum(0.5 * (part[1:] + part[:-1]) * np.diff(part_time))
-    return float(area / (part_time[-1] - part_time[0]))
-
-
 def extreme(time, values, sense):
     """Least or greatest value over the measurement window."""
     _, part = measure.window(time, values, measure.MEASURE_WINDOW)
@@ -37,7 +30,7 @@ def voltage_limit(path, tstop=STOP):
     diff = measure.tank_voltage(vectors)
     _, peak = measure.tank(time, diff, tstop)
     common = 0.5 * (vectors[measure.TANK[0]] + vectors[measure.TANK[1]])
-    limit = 2 * (mean(time, common) - mean(time, vectors[TAIL]))
+    limit = 2 * (measure.window_mean(time, common) - measure.window_mean(time, vectors[TAIL]))
     if not limit > 0:
         raise measure.MeasureError(f"voltage limit {limit:.3g} V: the tail node sits above "
                                    f"the drain common mode")
@@ -64,13 +57,13 @@ def branches(path, vdsat_path, vdd, tstop=STOP):
     time, vectors = measure.load(path, NAMES)
     measure.check_settled(time, measure.tank_voltage(vectors), tstop)
 
-    tail_v = mean(time, vectors[TAIL])
-    tail_current = mean(time, vectors[TAIL_CURRENT])
+    tail_v = measure.window_mean(time, vectors[TAIL])
+    tail_current = measure.window_mean(time, vectors[TAIL_CURRENT])
     vdsat = saturation(vdsat_path, tail_current)
-    ngate = mean(time, vectors[NGATE])
+    ngate = measure.window_mean(time, vectors[NGATE])
     figures = {
         "tail_ma": tail_current * 1e3,
-        "core_ma": mean(time, vectors[CORE_CURRENT]) * 1e3,
+        "core_ma": measure.window_mean(time, vectors[CORE_CURRENT]) * 1e3,
         "tail_vds_v": tail_v,
         "tail_vdsat_v": vdsat,
         "tail_margin_v": tail_v - vdsat,
@@ -80,7 +73,7 @@ def branches(path, vdsat_path, vdd, tstop=STOP):
 
     # Follower figures, each against its own 50 ohm load
     for side, (current, output) in FOLLOWERS.items():
-        sink = mean(time, vectors[current])
+        sink = measure.window_mean(time, vectors[current])
         least = extreme(time, vectors[current], "min")
         load = max(extreme(time, vectors[output], "max"),
                    -extreme(time, vectors[output], "min")) / measure.LOAD_OHM

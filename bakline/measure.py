@@ -261,11 +261,16 @@ def startup(time, diff, en, vdd, final):
     return float(arrival - enabled)
 
 
+def window_mean(time, values):
+    """Time average over the measurement window, by the trapezoid rule."""
+    part_time, part = window(time, values, MEASURE_WINDOW)
+    area = np.sum(0.5 * (part[1:] + part[:-1]) * np.diff(part_time))
+    return float(area / (part_time[-1] - part_time[0]))
+
+
 def supply_power(time, current, vdd):
     """Supply power in W over the measurement window; current is negative while sourcing."""
-    part_time, part = window(time, current, MEASURE_WINDOW)
-    area = np.sum(0.5 * (part[1:] + part[:-1]) * np.diff(part_time))
-    mean = area / (part_time[-1] - part_time[0])
+    mean = window_mean(time, current)
     power = -mean * vdd
     if not power > 0:
         raise MeasureError(f"supply current averages {mean * 1e3:.3g} mA, "
