@@ -2,15 +2,16 @@
 .subckt bakline_tail vdd vss iref en tail nbias ngate ctrl
 
 * diode reference, fed by iref while en is low too
-XMREF nbias nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2    ; 100 uA, the unit of every mirror below
+XMREF nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=2      ; 100 uA, the unit of every mirror on nbias; long, because its copy sees 0.4 V to 0.8 V
 XRPIN iref nbias vss rppd w=2u l=2u                        ; pin isolation, about 300 ohm
 
 * PMOS copy of the reference
-XMNP pbias nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2     ; copy of the reference, 100 uA
-XMPD pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4     ; PMOS diode at 100 uA, long for matching
+XMNP pbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=2       ; copy of the reference, 100 uA
+XMPD pbias pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=4      ; PMOS diode at 100 uA, wide so pbias leaves XMNP saturated at ss and 1.08 V
 
 * tail diode on ctrl, trimmed by the level loop
-XMPT ctrl pbias vdd vdd sg13_lv_pmos w=32u l=0.3u ng=16    ; 400 uA into the tail diode, the full setting; keeps the pole of ctrl high at ff, where the loop leaves the diode 60 uA
+XMPT feed pbias vdd vdd sg13_lv_pmos w=192u l=1u ng=16     ; 400 uA into the tail diode, the full setting; keeps the pole of ctrl high at ff, where the loop leaves the diode 60 uA
+XMPS ctrl enb feed vdd sg13_lv_pmos w=16u l=0.13u ng=8      ; opens the feed while en is low, 15 mV drop at 400 uA
 XMTD tail_diode ctrl vss vss sg13_lv_nmos w=48u l=0.13u ng=24  ; one tenth of the tail
 XMTC ctrl ngate tail_diode vss sg13_lv_nmos w=7.2u l=0.13u ng=4  ; cascode from ngate, holds the diode's drain near the tail node so DIBL does not skew the ratio
 
@@ -23,7 +24,7 @@ XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; inverter, static lo
 XMEN ctrl enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; on the gate, so no switch drop in the tail's headroom
 
 * replica of one core NMOS for ngate
-XMPM ngate pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4     ; 100 uA into the replica
+XMPM ngate pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=4      ; 100 uA into the replica
 XMREP ngate ngate reps vss sg13_lv_nmos w=1.8u l=0.13u ng=1  ; 36 um / 20, 100 uA against 2 mA
 XRREP reps vss vss rppd w=1u l=7.8u                        ; 2.0 kohm, puts the tail node 50 mV above V_DS,sat at ss 85 C
 .ends bakline_tail
