@@ -25,12 +25,35 @@ The PMOS row sits in one NWell with an ntap1 bar under it, which carries vdd to 
 is flipped, so that its gates face the MIMs and its sources reach the tail rail above it. A ring of
 ptap1 bars holds the substrate at vss around the NMOS row, and the NMOS dummies are tied to the ring.
 
-The drains of each row are taken up to two Metal3 buses over the fingers, and the gates to two Metal2 buses
-beside the row. Each tank node has one Metal4 trunk (xp left of centre, xn right) that lands on its PMOS
-drain bus, its PMOS gate bus and its NMOS drain bus, and ends on the top plate of its coupling MIM. The
-MIMs sit below the NMOS ring, XCC2 (xp over gn) on the left and XCC1 (xn over gp) on the right, with
-their bottom plates taken up to the NMOS gate buses on Metal5. The bias resistors XRB2 and XRB1 stand
-outside the MIMs, with ngate joining their lower heads on Metal1.
+Routing
+-------
+
+The tank nodes are routed for the least wiring capacitance. The drains of each half are joined by
+a Metal2 collector across the half, low in the fingers and away from the gate bars. The two B
+collectors run on as one line across the centre, and so do the two B gate buses of the PMOS row,
+which are drawn 0.5 um wide on Metal1.
+
+At each junction of an A half and a B half in the PMOS row, xp and xn cross once. xp rises on
+Metal3 from the end of the A collector to the B gate bus, and xn drops on Metal2 from the end of
+the A gate bus to the B collector. The B gate bus is therefore the only link between the two A
+halves of xp on the PMOS row, and it carries their share of the tank current.
+
+Each tank node has its own Metal4 drops, and no bus spans a whole row:
+
+- xp drops from each PMOS A collector straight onto the NMOS A collector under it, on the shared
+  finger column 9.87 um either side of the centre. The left drop goes on down to the top plate of
+  XCC2.
+- xn drops once, from the joined PMOS B collector to the joined NMOS B collector and on to the top
+  plate of XCC1. This drop carries both B halves and is 0.5 um wide. The other wires are 0.3 um.
+
+The widths follow the kit's average current density for Metal2 to Metal5 (2 mA/um) at the steady
+tail current, and every landing of a drop on a collector has two or three cuts. A drop ends on
+Metal5 beside its MIM and reaches the MIM's TopMetal1 through a short TopMetal1 tab.
+
+The MIMs sit below the NMOS ring, XCC2 (xp over gn) on the left and XCC1 (xn over gp) on the right,
+6 um apart to weaken the coupling between their top plates. Their bottom plates are taken up to the
+NMOS gate buses on Metal5. The NMOS gates go to two Metal2 buses below the row. The bias
+resistors XRB2 and XRB1 stand outside the MIMs, with ngate joining their lower heads on Metal1.
 
 Ports
 -----
@@ -50,7 +73,7 @@ Results
 -------
 
 These figures are from the run of ``signoff run signoff/bakline_core.toml`` on the committed script
-(build/signoff/bakline_core, signoff 1.6c).
+(build/signoff/bakline_core, signoff 1.6c), and the wiring is read from its extracted netlist.
 
 =====================================  ===================================================
 Check                                  Result
@@ -58,26 +81,48 @@ Check                                  Result
 DRC (kit deck)                         pass, no violation
 LVS                                    pass, 8 devices and 8 ports match
 ``layout/rules.py``                    pass (LU.b farthest N+ 2.65 um from a tie)
-Extracted wiring, whole cell           80.0 fF
-Extracted wiring on xp                 30.5 fF
-Extracted wiring on xn                 30.7 fF
+Extracted wiring, whole cell           73.1 fF
+Extracted wiring on xp                 25.5 fF
+Extracted wiring on xn                 24.6 fF
 Planted fault core_gate_to_drain       caught by lvs (xp and xn shorted)
 =====================================  ===================================================
 
 The wiring on a tank node is the sum of every extracted capacitor on that net, coupling to xn or xp
-included. About 11 fF of it lies inside the devices (Metal1 drain strips against source strips, and
-gate poly against the well), and the rest in the buses that span the rows. Each node is over the 20 fF
-planned, so the buses must be shortened before the bank is placed against the core.
+included. Both nodes are still over the 20 fF planned, and no routing can bring them under it. A
+scratch extraction of the rows alone, with the drains of each finger left unconnected, already gives
+17.1 fF to 17.2 fF on each node, and the MIM's top plate with its tab adds 3.1 fF. Most of the
+first figure is the PCells' Metal1 drain strips against their source strips (vdd or tail), and the
+rest is the gate fingers and bars.
 
-The loop gain at 5.2 GHz (``core_gain``, the extracted core on the schematic tail mirror) is:
+The split below is from a Magic extraction of a copy of the committed GDS with the vias between the
+pieces removed and each piece labelled, outside the sign-off. It adds up to slightly more than the
+node, because it also counts the capacitance between pieces of the same node.
+
+=========================================  =======  ==========================================
+Piece of xp                                fF       Largest share
+=========================================  =======  ==========================================
+PMOS A halves with their collectors        8.6      vdd 6.9, xn 1.1
+PMOS B gate bars, gate bus and rises       6.8      vdd 3.9, xn 1.5, vss 1.3
+NMOS A halves with their collectors        6.0      tail 4.5, gp 0.8
+XCC2 top plate and its tab                 3.1      vss 1.5, gn 1.2, xn 0.3
+Metal4 drops                               2.0      vss 1.0
+=========================================  =======  ==========================================
+
+xn splits the same way, with 9.5 fF in the PMOS B halves and their collector, 5.9 fF in the PMOS
+A gate bars, 5.7 fF in the NMOS B halves, 3.1 fF in XCC1 and 1.3 fF in its drop. Of the 3.1 fF
+between xp and xn, about 1.8 fF lies inside the PMOS halves (drain strips against the other node's
+gate fingers) and 0.3 fF between the MIMs' top plates.
+
+The loop gain at 5.2 GHz (``core_gain``, the extracted core on the schematic tail mirror and level
+loop) is taken from the same run:
 
 =========  =========
 Corner     loop_gain
 =========  =========
-tt         2.244
-ss_cold    2.048
-ss_hot     1.764
-ff_cold    2.551
+tt         2.290
+ss_cold    2.036
+ss_hot     1.777
+ff_cold    2.703
 =========  =========
 
 Every corner is above the 1.6 required, but signoff judges the row core_loop_gain on the schematic
@@ -91,7 +136,7 @@ The kit's KLayout deck does not catch the spacing rules for wide metal (M1.e, M1
 rule files compare each metal with its own wide part with shielding on, so a wide shape next to another
 shape is never measured. ``layout/rules.py`` measures these rules and LU.b on the drawn GDS. The two
 coupling MIMs, for example, have Metal5 bottom plates wider than 10 um over more than 10 um, so they
-must be at least 0.6 um apart, and they are drawn 1.0 um apart.
+must be at least 0.6 um apart, and they are drawn 4.8 um apart.
 
 Rebuilding
 ----------

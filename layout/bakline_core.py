@@ -25,8 +25,6 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
 # Local heights, from the bottom of the active area, gate side up
-DRAIN_LOW = (0.25, 0.65)
-DRAIN_HIGH = (1.35, 1.75)
 GATE_BUS = (2.20, 2.46)
 INNER_BUS = (2.18, 2.48)
 OUTER_BUS = (3.0, 3.4)
@@ -82,25 +80,28 @@ def gate_bar(fingers, trans):
     shape("Metal1", 0.07, GATE_BUS[0], 0.74 + PITCH * (fingers - 1), GATE_BUS[1], trans)
 
 
-def half(device, fingers, trans, drain_y, outer_gate):
-    """One half of a pair: sources run down, drains up to a Metal3 bus, gate to a Metal2 bus above."""
+def half(device, fingers, trans, drain_y, gate_tap):
+    """One half of a pair: sources run down, drains join on a Metal2 collector across the half."""
     place(device, {"w": f"{FINGER * fingers:g}u", "l": "0.13u", "ng": str(fingers)}, trans)
     gate_bar(fingers, trans)
     for k in range(0, fingers + 1, 2):
         x1, x2 = strip(k)
         shape("Metal1", x1, SOURCE_END, x2, 0.0, trans)
-    for k in range(1, fingers + 1, 2):
-        via(1, 3, sum(strip(k)) / 2, sum(drain_y) / 2, trans)
+    drains = [sum(strip(k)) / 2 for k in range(1, fingers + 1, 2)]
+    for x in drains:
+        via(1, 2, x, drain_y, trans)
+    shape("Metal2", drains[0] - 0.15, drain_y - WIRE / 2, drains[-1] + 0.15, drain_y + WIRE / 2, trans)
 
     # Tap the gate bus at its quarters
+    if gate_tap is None:
+        return
     for k in (fingers // 4, fingers - 1 - fingers // 4):
         centre = 0.405 + PITCH * k
-        if outer_gate:
+        if gate_tap == "outer":
             shape("Metal1", centre - 0.13, GATE_BUS[0], centre + 0.13, OUTER_BUS[1], trans)
             via(1, 2, centre, OUTER_VIA, trans)
         else:
             via(1, 2, centre, sum(GATE_BUS) / 2, trans)
-    return 0.3 + PITCH * fingers
 
 
 def dummy(device, trans):
@@ -144,14 +145,34 @@ TAIL = (NMOS_Y + 0.5, NMOS_Y + 1.0)
 PTAP_BOTTOM = 15.0
 PTAP_TOP = 20.8
 NTAP_Y = 23.2
-TRUNK_X = 2.0
-TRUNK_WIDTH = 0.5
+
+# Collector heights, local to a row, and the PMOS B gate bus, which carries xp between the A halves
+PMOS_DRAIN = 0.45
+NMOS_DRAIN = 0.5
+CROSSING = 1.2
+B_GATE_BUS = (2.20, 2.70)
+
+# Wire widths: a half's collector and each xp drop carry one half's drain current, the xn drop
+# between the rows carries two
+WIRE = 0.3
+XN_TRUNK = 0.5
+MIM = 11.5
+MIM_GAP = 6.0
+TOP_VIA_Y = 13.2
+
+
+def centre_x(slot, local_x):
+    return (slot[2] * db.DPoint(local_x, 0.0)).x
+
+
+def drain_x(slot, k):
+    return centre_x(slot, sum(strip(k)) / 2)
+
 
 # PMOS row: XMP1 (drain xp, gate xn) as A, XMP2 (drain xn, gate xp) as B
-pmos = row("pmos", 14, PMOS_Y, False,
-           drains={"a": DRAIN_LOW, "b": DRAIN_HIGH}, gates={"a": True, "b": False})
+pmos = row("pmos", 14, PMOS_Y, False, drains={"a": PMOS_DRAIN, "b": PMOS_DRAIN},
+           gates={"a": None, "b": None})
 pmos_left, pmos_right = pmos[0][0], pmos[-1][1]
-real_left, real_right = pmos[1][0], pmos[4][1]
 
 # Well, well tie and the vdd rail under the PMOS sources
 place("ntap1", {"w": f"{pmos_right - pmos_left:.2f}u", "l": "1u"}, db.DTrans(pmos_left, NTAP_Y))
@@ -165,20 +186,39 @@ for left, right, trans in (pmos[0], pmos[-1]):
         shape("Metal1", x1, SOURCE_END, x2, 0.0, trans)
 port("Metal1", "vdd", pmos_left + 0.2, NTAP_Y + 0.15, pmos_right - 0.2, NTAP_Y + 0.85)
 
-# PMOS buses: drains on Metal3 over the fingers, gates on Metal2 above
-pmos_bus = {"xp_drain": sum(DRAIN_LOW) / 2, "xn_drain": sum(DRAIN_HIGH) / 2,
-            "xn_gate": OUTER_VIA, "xp_gate": sum(INNER_BUS) / 2}
-pmos_bus = {name: PMOS_Y + offset for name, offset in pmos_bus.items()}
-shape("Metal3", real_left, PMOS_Y + DRAIN_LOW[0], real_right, PMOS_Y + DRAIN_LOW[1])
-shape("Metal3", pmos[2][0], PMOS_Y + DRAIN_HIGH[0], pmos[3][1], PMOS_Y + DRAIN_HIGH[1])
-shape("Metal2", real_left, PMOS_Y + OUTER_BUS[0], real_right, PMOS_Y + OUTER_BUS[1])
-shape("Metal2", pmos[2][0], PMOS_Y + INNER_BUS[0], pmos[3][1], PMOS_Y + INNER_BUS[1])
+# Join the B collectors (xn) and the B gate buses (xp) across the centre
+drain_y = PMOS_Y + PMOS_DRAIN
+crossing_y = PMOS_Y + CROSSING
+gate_y = PMOS_Y + sum(GATE_BUS) / 2
+inner = drain_x(pmos[2], 1)
+shape("Metal2", inner, drain_y - WIRE / 2, -inner, drain_y + WIRE / 2)
+shape("Metal1", pmos[2][0] + 0.07, PMOS_Y + B_GATE_BUS[0], pmos[3][1] - 0.07, PMOS_Y + B_GATE_BUS[1])
+
+# Cross xp and xn over at each A-B junction: xp rises from the A collector to the B gate bus on
+# Metal3, xn drops from the A gate bus to the B collector on Metal2
+XP_RISE = 0.29
+XN_DROP = 0.26
+for side, a_slot, b_slot in ((-1, pmos[1], pmos[2]), (1, pmos[4], pmos[3])):
+    a_end = drain_x(a_slot, 13)
+    b_end = drain_x(b_slot, 1)
+    rise = b_slot[0] + XP_RISE if side < 0 else b_slot[1] - XP_RISE
+    drop = a_slot[1] - XN_DROP if side < 0 else a_slot[0] + XN_DROP
+    via(2, 3, a_end, drain_y)
+    shape("Metal3", a_end, drain_y - WIRE / 2, rise, drain_y + WIRE / 2)
+    shape("Metal3", rise - WIRE / 2, drain_y - WIRE / 2, rise + WIRE / 2, gate_y)
+    via(1, 3, rise, gate_y)
+    via(1, 2, drop, gate_y)
+    shape("Metal2", drop - WIRE / 2, crossing_y - WIRE / 2, drop + WIRE / 2, gate_y)
+    shape("Metal2", drop, crossing_y - WIRE / 2, b_end, crossing_y + WIRE / 2)
+    shape("Metal2", b_end - WIRE / 2, drain_y, b_end + WIRE / 2, crossing_y)
 
 # NMOS row, flipped so that its gates face the MIMs: XMN1 (xp, gp) as A, XMN2 (xn, gn) as B
-nmos = row("nmos", 9, NMOS_Y, True,
-           drains={"a": DRAIN_LOW, "b": DRAIN_HIGH}, gates={"a": True, "b": False})
+nmos = row("nmos", 9, NMOS_Y, True, drains={"a": NMOS_DRAIN, "b": NMOS_DRAIN},
+           gates={"a": "outer", "b": "inner"})
 nmos_left, nmos_right = nmos[0][0], nmos[-1][1]
 real_left, real_right = nmos[1][0], nmos[4][1]
+inner = drain_x(nmos[2], 1)
+shape("Metal2", inner, NMOS_Y - NMOS_DRAIN - WIRE / 2, -inner, NMOS_Y - NMOS_DRAIN + WIRE / 2)
 
 # Tail rail over the NMOS sources
 port("Metal1", "tail", real_left, TAIL[0], real_right, TAIL[1])
@@ -201,10 +241,8 @@ port("Metal1", "vss", -2.0, PTAP_BOTTOM + 0.1, 2.0, PTAP_BOTTOM + 0.4)
 shape("Metal1", ring_left + 0.1, NMOS_Y - 2.0, nmos_left + 0.23, NMOS_Y)
 shape("Metal1", nmos_right - 0.23, NMOS_Y - 2.0, ring_right - 0.1, NMOS_Y)
 
-# NMOS buses: drains on Metal3 over the fingers, gates on Metal2 below
+# NMOS gate buses on Metal2 below the row
 RES_X = 15.5
-shape("Metal3", real_left, NMOS_Y - DRAIN_LOW[1], real_right, NMOS_Y - DRAIN_LOW[0])
-shape("Metal3", nmos[2][0], NMOS_Y - DRAIN_HIGH[1], nmos[3][1], NMOS_Y - DRAIN_HIGH[0])
 shape("Metal2", real_left, NMOS_Y - OUTER_BUS[1], RES_X + 0.5, NMOS_Y - OUTER_BUS[0])
 shape("Metal2", -RES_X - 0.5, NMOS_Y - INNER_BUS[1], nmos[3][1], NMOS_Y - INNER_BUS[0])
 gp_y = NMOS_Y - OUTER_VIA
@@ -213,27 +251,28 @@ port("Metal2", "gp", RES_X - 0.3, NMOS_Y - OUTER_BUS[1], RES_X + 0.5, NMOS_Y - O
 port("Metal2", "gn", -RES_X - 0.5, NMOS_Y - INNER_BUS[1], -RES_X + 0.3, NMOS_Y - INNER_BUS[0])
 
 # Coupling MIMs below the ring: XCC2 (xp over gn) left, XCC1 (xn over gp) right
-MIM = 11.5
-MIM_GAP = 2.2
 for side in (-1, 1):
     x = MIM_GAP / 2 if side > 0 else -MIM_GAP / 2 - MIM
     place("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, db.DTrans(x, 0.0))
 
-# Tank trunks on Metal4, each from its PMOS gate bus down to its MIM top plate
-TOP_VIA_Y = 13.85
-for name, side in (("xp", -1), ("xn", 1)):
-    x = side * TRUNK_X
-    gate_y = pmos_bus[f"{name}_gate"]
-    drain = DRAIN_LOW if name == "xp" else DRAIN_HIGH
-    shape("Metal4", x - TRUNK_WIDTH / 2, TOP_VIA_Y - 0.4, x + TRUNK_WIDTH / 2, gate_y + 0.3)
-    via(2, 4, x, gate_y)
-    via(3, 4, x, pmos_bus[f"{name}_drain"])
-    via(3, 4, x, NMOS_Y - sum(drain) / 2)
+# Tank trunks on Metal4: xp drops from both A halves, xn from the B collectors, each to its MIM
+xp_x = drain_x(pmos[1], 11)
+xn_x = drain_x(nmos[3], 1)
+nmos_drain_y = NMOS_Y - NMOS_DRAIN
+for x in (xp_x, -xp_x):
+    via(2, 4, x, drain_y, count=2)
+    via(2, 4, x, nmos_drain_y, count=2)
+    shape("Metal4", x - WIRE / 2, nmos_drain_y, x + WIRE / 2, drain_y)
+via(2, 4, xn_x, drain_y, count=3)
+via(2, 4, xn_x, nmos_drain_y, count=3)
+shape("Metal4", xn_x - XN_TRUNK / 2, nmos_drain_y, xn_x + XN_TRUNK / 2, drain_y)
+for name, x in (("xp", xp_x), ("xn", xn_x)):
+    shape("Metal4", x - WIRE / 2, TOP_VIA_Y - 0.4, x + WIRE / 2, nmos_drain_y)
     via(4, 5, x, TOP_VIA_Y)
     shape("Metal5", x - 0.5, TOP_VIA_Y - 0.4, x + 0.5, TOP_VIA_Y + 0.4)
     shape("TopVia1", x - 0.21, TOP_VIA_Y - 0.21, x + 0.21, TOP_VIA_Y + 0.21)
-    shape("TopMetal1", x - 0.85, 11.3, x + 0.85, TOP_VIA_Y + 0.7)
-    port("Metal4", name, x - TRUNK_WIDTH / 2, NMOS_Y + 2.5, x + TRUNK_WIDTH / 2, NMOS_Y + 3.5)
+    shape("TopMetal1", x - 0.85, 11.0, x + 0.85, TOP_VIA_Y + 0.7)
+    port("Metal4", name, x - WIRE / 2, NMOS_Y + 2.3, x + WIRE / 2, NMOS_Y + 3.3)
 
 # Bottom plates up to the NMOS gate buses
 PLATE_X = 8.0
