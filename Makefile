@@ -30,11 +30,12 @@ osc: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0 --out build/osc_tt
 	$(PYTHON) -m bakline.plot build/osc_tt/spec/osc/tt/osc.raw build/osc_tt.png
 
-# Draw the core and the bank from their scripts; they are always redrawn, so a patched script takes effect
+# Draw the core, the bank and the tail mirror from their scripts; they are always redrawn, so a patched script takes effect
 gds:
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/bakline_core.py
 	$(KLAYOUT) -zz -r layout/bakline_bank.py
+	$(KLAYOUT) -zz -r layout/bakline_tail.py
 
 # Check latch-up and wide-metal spacing on every drawn GDS
 rules: gds

@@ -199,3 +199,104 @@ the 3% limit, but signoff still judges bank_weighting on the schematic, because 
 
 You draw the bank with ``make gds`` and picture it with ``make plot``, which renders every drawn
 block with ``layout/plot.py``.
+
+Tail layout
+===========
+
+The tail mirror (``bakline_tail``) is drawn by ``layout/bakline_tail.py`` in the same way as the core and
+the bank. It draws exactly the schematic ``design/bakline_tail.sp``. The script takes its layers, ports,
+PCell placement and via stacks from ``layout/kit.py``, a small module of drawing helpers that later
+scripts can share. The block is 62.6 um wide and 52.6 um tall.
+
+.. image:: bakline_tail.png
+
+Placement
+---------
+
+The tail device and the tail diode share one array of four rows, in which every slot is a 3-finger
+segment of 2 um fingers, so that XMTAIL and XMTD have the same share of end fingers and the ratio of 10
+is set by the count of segments alone. From the left end to the centre, a row holds a dummy, five
+XMTAIL segments, one XMTD segment and five more XMTAIL segments. The right half is the mirror image of
+the left, so each row holds 20 XMTAIL and 2 XMTD segments and both devices have their centroid at the
+centre of the array. The centre slot of the second row holds the replica XMREP, and the other rows
+have a dummy there. Every dummy has its gate, source and drain on vss.
+
+The rows face gates down, up, down and up from the bottom, so that the first and second rows share a
+vss rail, the second and third a ctrl bus, and the third and fourth another vss rail. A ptap1 bar lies
+under each rail.
+
+The PMOS mirror is one row of 2-finger segments of 12 um fingers at l = 1 um, placed as dummy, XMPT,
+XMPM, XMPT, XMPT, XMPD, XMPT and mirrored about the centre line. This gives XMPT 16 fingers and XMPD
+and XMPM 4 each, every device with its centroid at the centre. The row is flipped so that its sources
+land on the ntap1 bar that carries vdd, and the feed switch XMPS and the enable inverter's XMIP stand
+to its right in the same NWell.
+
+Between the array and the PMOS row, a row of small NMOS devices holds XRPIN, the reference pair XMREF
+and XMNP as 1-finger segments placed dummy, A, B, B, A, dummy, then the cascode XMTC, XMEN, XMIN and
+XRREP. A ptap1 bar runs over this row, and a channel of twelve Metal3 tracks runs under it.
+
+Routing
+-------
+
+============  ==============  ============================================================
+Net           Layer           Route
+============  ==============  ============================================================
+tail          Metal3, Metal4  1.0 um bus over each row's drains, four 2 um trunks up to a
+                              3 um bar above the array
+vss           Metal1          2 um rails between the rows, 2.5 um posts at both ends of the
+                              array, tie bar over the small NMOS row, channel track
+ctrl          Metal2          0.8 um buses under the first row and over the fourth, a 1.6 um
+                              bus between the second and third, joined at both ends, and a
+                              riser to the channel
+tail_diode    Metal4          one 1.4 um column over each column of XMTD segments, down to
+                              the channel
+ngate, reps   Metal4          from the replica's drain and source down to the channel
+feed, pbias   Metal2          drain buses across the PMOS row, Metal4 risers to the channel
+ngate (PMOS)  Metal2          drain bus of XMPM, Metal4 riser to the channel
+other nets    Metal3          channel tracks, reached by Metal2 drops from the small devices
+============  ==============  ============================================================
+
+The pbias riser starts on the PMOS gate bus and lands on the drain bus of XMPD on its way up, which
+closes the diode. The tail node carries up to 4 mA, so each row bus and each trunk carries about
+1 mA at most. The vss rails and posts return the same current and are 2 um to 2.5 um wide.
+
+Ports
+-----
+
+=======================  ======  ===========================================
+Port                     Layer   Place
+=======================  ======  ===========================================
+tail                     Metal4  centre of the bar above the array
+vss                      Metal1  left post, at the lower rail
+ctrl                     Metal2  left post of the ctrl buses
+vdd                      Metal1  left end of the ntap1 bar over the PMOS row
+iref, nbias, en, ngate   Metal3  left ends of their channel tracks
+=======================  ======  ===========================================
+
+Results
+-------
+
+These figures are from the run of ``signoff run signoff/bakline_tail.toml`` on the committed script
+(build/signoff/bakline_tail, signoff 1.6c). The wiring figures come from the extracted layout.
+
+=====================================  ===================================================
+Check                                  Result
+=====================================  ===================================================
+DRC (kit deck)                         pass, no violation
+LVS                                    pass, 15 devices and 8 ports match
+``layout/rules.py``                    pass (LU.b farthest N+ 3.40 um from a tie)
+Extracted wiring, whole cell           304.9 fF
+Extracted wiring on ctrl               95.4 fF
+Extracted wiring on tail               107.1 fF
+Extracted wiring on ngate              17.1 fF
+Extracted wiring on nbias              10.9 fF
+=====================================  ===================================================
+
+The wiring on a net is the sum of every extracted capacitor on it, coupling included. Most of the wiring
+on tail lies between its row buses and the vss rails and source strips (83 fF). The ctrl figure is
+above the 30 fF that ``tb/tail_mirror.sp`` assumes for the route to the level loop, though it is small
+against the gate of XMTAIL. The row tail_mirror_error is still judged on the schematic, because the
+level loop in its bench has no layout.
+
+You draw the tail mirror with ``make gds``, check it with ``make rules`` and picture it with
+``make plot``.

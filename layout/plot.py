@@ -2,7 +2,7 @@
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ["bakline_core", "bakline_bank"]
+BLOCKS = ["bakline_core", "bakline_bank", "bakline_tail"]
 if "gds" in globals():
     pictures = [(globals()["gds"], globals().get("out", "doc/layout.png"))]
 else:

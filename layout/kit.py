@@ -1,0 +1,72 @@
+# Drawing helpers for the kit's PCells
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+VIA = 0.19
+VIA_PITCH = 0.41
+
+# Pin and label datatypes of each routing metal
+PINS = {name: (LAYERS[name][0], 2, 25) for name in METALS + ["TopMetal1"]}
+
+
+class Drawing:
+    """One top cell in a fresh sg13g2 layout, with the kit's PCells placed into it."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def shape(self, name, x1, y1, x2, y2, trans=db.DTrans()):
+        area = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layout.layer(*LAYERS[name])).insert(area.transformed(trans))
+
+    def port(self, metal, text, x1, y1, x2, y2):
+        number, pin, label = PINS[metal]
+        self.shape(metal, x1, y1, x2, y2)
+        self.top.shapes(self.layout.layer(number, pin)).insert(db.DBox(x1, y1, x2, y2))
+        self.top.shapes(self.layout.layer(number, label)).insert(
+            db.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+
+    def pcell(self, device, params):
+        cell = self.layout.create_cell(device, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"no PCell {device}: set KLAYOUT_PATH to the kit's klayout folder")
+        return cell
+
+    def place(self, device, params, trans):
+        cell = self.pcell(device, params)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def via(self, lower, upper, x, y, trans=db.DTrans(), columns=1, rows=1):
+        """Stack of cuts from Metal<lower> to Metal<upper>, with an array of cuts at each level."""
+        xs = [x + VIA_PITCH * (k - (columns - 1) / 2) for k in range(columns)]
+        ys = [y + VIA_PITCH * (k - (rows - 1) / 2) for k in range(rows)]
+        for level in range(lower, upper):
+            for cx in xs:
+                for cy in ys:
+                    self.shape(CUTS[level - 1], cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2, trans)
+
+        # Grow the inner pads of a stack to the minimum metal area, as they stand alone
+        for level in range(lower, upper + 1):
+            half = VIA / 2 + 0.05 if level in (lower, upper) else 0.2
+            self.shape(METALS[level - 1], xs[0] - half, ys[0] - half, xs[-1] + half, ys[-1] + half, trans)
+
+    def boxes(self, cell, name):
+        """Shapes of one layer in a cell, as sorted (left, bottom, right, top) tuples in um."""
+        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[name])))
+        return sorted({(box.left, box.bottom, box.right, box.top)
+                       for box in (polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each())})
+
+    def write(self, path):
+        self.layout.write(path)
+        print(f"wrote {path}")
