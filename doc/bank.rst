@@ -157,9 +157,9 @@ Sizes
 ==================  ================================================  ====================
 Device              Size                                              Count per node
 ==================  ================================================  ====================
-fixed MIM           cap_cmim w=20u l=15.9u (477 fF at tt)             1
+fixed MIM           cap_cmim w=20u l=14.4u (432 fF at tt)             1
 unit MIM            cap_cmim w=8.38u l=8.38u (106.7 fF at tt)         7
-unit switch         sg13_lv_nmos w=20u l=0.13u ng=20                  7
+unit switch         sg13_lv_nmos w=20u l=0.13u ng=10                  7
 unit MOS capacitor  sg13_lv_nmos w=30.2u l=0.3u ng=7                  7
 switch gate         rhigh w=0.5u l=40u (about 110 kohm)               3
 plate pull          rhigh w=0.5u l=15u (about 40 kohm)                3
@@ -168,8 +168,17 @@ level reference     see ``design/bakline_bank.sp``                    1 (shared)
 ==================  ================================================  ====================
 
 The fixed MIM is retuned with its l, at 30 fF per um, so that code 4 sits at 5.20 GHz in ``osc``
-at tt with the drawn core and the amplitude loop. Every unit MIM, switch and MOS capacitor is its own instance, so each gets its own mismatch
-draw. The switch has an even finger count, so its drains, on the plate, are the inner diffusions.
+at tt with the extracted core and bank and the amplitude loop (5.1993 GHz). The schematic bank holds
+no plate wiring and gives 5.308 GHz in the same run. Every unit MIM, switch and MOS capacitor is its
+own instance, so each gets its own mismatch draw. The switch has an even finger count, so its
+drains, on the plate, are the inner diffusions. Its fingers are 2 um wide, because Magic extracts
+each finger as a device and 1 um fingers made the macro's transients 3.4 times slower than on the
+schematic (``doc/failures.rst``).
+
+The tables below were taken with a fixed MIM of l=15.9u and a switch of twenty 1 um fingers. With
+ten 2 um fingers the schematic gives a 1-unit on-state Q of 15.46 at tt, 12.55 at ss_cold, 10.86 at
+ss_hot and 19.30 at ff_cold, a 1-unit residue of 0.075, 0.069, 0.070 and 0.081, and a unit step of
+54.06 fF, 56.76 fF, 56.53 fF and 51.07 fF (``bank_branch`` at the four corners).
 
 The kit's cap_cmim has no bottom-plate capacitance. While the bank was schematic it carried an
 estimate of the plate wiring of 1.25 fF for each unit on each plate, and the figures below were
@@ -269,7 +278,10 @@ core's share of the node and the switch gates.
 
 The transient band sweep (``band``) has not been run on this unit yet, so the transient figures of
 the first cut no longer apply. Note that the unit is centred on the small-signal window, and the
-compression at the held 0.40 V is about 1% (an estimate).
+compression at the held 0.40 V is about 1% (an estimate). With the extracted bank and core, ``band``
+at tt gives band_above 8.31%, band_below 8.79%, band_step 2.80% and band_error 0.05%
+(``signoff sim signoff/bakline.toml band --corner tt``). The other corners have not been run on
+the extracted bank.
 
 Branch figures (``bank_branch`` at each corner, ``make design-benches``):
 

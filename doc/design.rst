@@ -25,7 +25,7 @@ tail mirror        bakline_tail         100 uA diode reference, 400 uA tail diod
 amplitude loop     bakline_level        degenerated detector pair on gp and gn against a reference
                                         pair at their common mode, error current mirrored 32 times
                                         as a steal from ctrl, steal limit from nbias
-band bank          bakline_bank         427 fF fixed MIM and branches of 1, 2 and 4 tracking units on
+band bank          bakline_bank         432 fF fixed MIM and branches of 1, 2 and 4 tracking units on
                                         each node, each a 107 fF MIM, a switch and a MOS capacitor,
                                         and the bank's own level reference (see ``doc/bank.rst``)
 buffer (two)       bakline_buffer       96 fF input MIM, 20 kohm rppd gate bias to vdd, 40 um NMOS

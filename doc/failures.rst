@@ -181,3 +181,47 @@ Open plates above the device limits
 With open plates pulled to vdd, a full-tail start-up at ff_cold took an open plate to 1.84 V, so
 the switch saw 1.84 V from drain to gate and to bulk against the kit's 1.6 V. The plates are now
 pulled to the bank's level, and the plate peaks at 1.33 V in the same transient.
+
+Slow transients on the extracted bank
+-------------------------------------
+
+With the extracted bank in place of its schematic, one ``osc`` run at tt took 338 s against about
+100 s for the schematic bank, both with the extracted core (``signoff sim`` with ``--samples 0``,
+on a shared 8-core machine). The macro rows kept the bank's schematic because of the run time. The
+extracted bank also lowered code 4 from 5.1955 GHz to 5.0833 GHz, below the 5.096 GHz of freq_typ.
+
+The ngspice statistics of the first 5 ns (``rusage`` and ``stat`` in a copy of the run deck, the
+two decks run one after the other) rule out a stiff node. Both take 4005 time points with no
+rejected step and about 2.4 iterations per point, and the time goes into the device load, which
+rose from 0.71 ms to 2.56 ms per iteration (8.3 s against 28.7 s in all). Magic extracts every
+finger of a multi-finger device as a device of its own, so the bank's 58 transistors became 448,
+280 of them the single 1 um fingers of the 14 switches, and the macro's 189 became 579. The 400
+extracted capacitors and the 14 floating nets, one under each resistor, cost nothing measurable.
+A copy of the extracted netlist with the fingers of each device merged back into one ran the 5 ns
+in 13.5 s, against 13.7 s for the schematic run just after it.
+
+The switch now has ten fingers of 2 um instead of twenty of 1 um, so it extracts as 10 devices.
+On the schematic this raises the 1-unit on-state Q from 14.7 to 15.5 at tt and leaves the residue
+at 0.075 (``bank_branch``). On the extraction, with fewer drain strips, the wiring on each unit's
+plate falls from 11.0 fF to 10.1 fF, the 1-unit residue from 0.131 to 0.125 and the on-state Q
+rises from 14.4 to 15.2 at tt. The fingers of the MOS capacitor and of the mirror stay as they
+are, because their widths are set by the card's edge terms and by matching. The default card has
+no gate resistance, so the longer poly fingers were not simulated on the RF card. Little RF current
+flows in them, because the switch gate sits behind 110 kohm and follows the plate. The bank extracts as
+308 devices and the macro as 439, and an ``osc`` run at tt takes 246 s against 109 s for the
+schematic bank, run side by side (2.3 times).
+
+The fixed MIM went from l=15.9u to l=14.4u (477 fF to 432 fF), which takes out the 44 fF that the
+extracted bank adds to the node at code 4 (``bank_branch`` at tt). With the extracted bank, ``osc``
+at tt gives 5.1993 GHz, -14.17 dBm and a start-up of 2.74 ns, against 5.1955 GHz, -14.17 dBm and
+2.74 ns on the schematic bank before. The schematic bank alone now runs 2% high (5.308 GHz),
+because it holds no plate wiring.
+
+The extracted bank narrows the band, most at ff_cold, where its residue is largest. In small
+signal (``bank_compare`` with the extracted core, at the four corners) band_above of the tracking
+unit falls from 8.37%, 8.35%, 8.34% and 8.30% with the schematic bank to 8.19%, 8.29%, 8.33% and
+7.97% with the extracted one (tt, ss_cold, ss_hot, ff_cold), and band_step stays at most 2.81%.
+The transient sweep at tt on the extracted bank gives band_above 8.31%, band_below 8.79% and
+band_step 2.80% (``band``), against 8.48%, 8.90% and 2.88% on the schematic bank in the sign-off
+table of the README. It took 20 minutes for the one corner, so the bench now allows 40. The other
+corners of ``band`` have not been run on the extracted bank.

@@ -120,11 +120,11 @@ Placement
 
 Each tank node has one column of seven tracking units, xp on the left and xn on the right, and the xn
 half is the mirror image of the xp half about the centre line. From the outside in, a unit row holds
-the unit MIM, its switch turned upright with the gate bus toward the MIM, a channel of branch tracks,
-and the MOS capacitor. The MIM's bottom plate reaches the switch drains on three short Metal5 tabs.
-The rows, from bottom to top, belong to the branches 4, 4, 2, 1, 2, 4, 4, so every branch is
-symmetric about the centre row. The fixed MIMs XCF1 and XCF2 sit above the columns, and one
-TopMetal1 strip joins each column's top plates to its fixed MIM.
+the unit MIM, its switch (ten 2 um fingers) turned upright with the gate bus toward the MIM, a channel
+of branch tracks, and the MOS capacitor. The MIM's bottom plate reaches the switch drains on three
+short Metal5 tabs. The rows, from bottom to top, belong to the branches 4, 4, 2, 1, 2, 4, 4, so
+every branch is symmetric about the centre row. The fixed MIMs XCF1 and XCF2 sit above the columns,
+and one TopMetal1 strip joins each column's top plates to its fixed MIM.
 
 ================  ========  =========================================================
 Net               Layer     Route
@@ -158,8 +158,8 @@ vdd, vss, band2..band0        Metal3     left ends of their channel tracks
 Results
 -------
 
-These figures are from the run of ``signoff run signoff/bakline_bank.toml`` on the committed script
-(build/signoff/bakline_bank, signoff 1.6c) and from ``bank_steps`` on its extracted bank
+These figures are from ``signoff run signoff/bakline_bank.toml --only drc,lvs,pex`` (signoff 1.6c) and
+``layout/rules.py`` on the committed script, and from ``bank_steps`` on its extracted bank
 (``signoff sim signoff/bakline_bank.toml bank_steps``, a run outside the sign-off).
 
 =====================================  ===================================================
@@ -167,13 +167,14 @@ Check                                  Result
 =====================================  ===================================================
 DRC (kit deck)                         pass, no violation
 LVS                                    pass
-``layout/rules.py``                    pass (LU.b farthest N+ 12.44 um from a tie)
-Extracted wiring, whole cell           713.6 fF
-Extracted wiring on xp                 15.5 fF
-Extracted wiring on xn                 15.5 fF
-Wiring on plate_p0, one unit           11.0 fF
-Wiring on plate_p1, two units          20.0 fF
-Wiring on plate_p2, four units         36.2 fF
+``layout/rules.py``                    pass (LU.b farthest N+ 13.34 um from a tie)
+Extracted devices                      308 (each finger is one)
+Extracted wiring, whole cell           681.7 fF
+Extracted wiring on xp                 15.3 fF
+Extracted wiring on xn                 15.3 fF
+Wiring on plate_p0, one unit           10.1 fF
+Wiring on plate_p1, two units          18.4 fF
+Wiring on plate_p2, four units         33.4 fF
 =====================================  ===================================================
 
 The wiring on a plate counts every extracted capacitor on that net. Most of it lies inside the switch
@@ -186,16 +187,21 @@ Binary weighting on the extracted bank (``bank_steps``):
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_cold  ss_hot   ff_cold
 =====================================  =======  =======  =======  =======
-1-unit branch step (fF)                51.55    54.80    54.90    47.77
-2-unit step over 1-unit step           2.0324   2.0307   2.0310   2.0342
-4-unit step over 1-unit step           4.1021   4.0979   4.0987   4.1063
-weight_error_pct, extracted            2.552    2.448    2.467    2.659
-weight_error_pct, schematic            0.665    0.567    0.558    0.780
+1-unit branch step (fF)                51.83    55.09    55.20    48.08
+2-unit step over 1-unit step           2.0322   2.0305   2.0309   2.0339
+4-unit step over 1-unit step           4.1009   4.0968   4.0977   4.1049
+weight_error_pct, extracted            2.521    2.420    2.442    2.623
+weight_error_pct, schematic            0.675    0.578    0.569    0.789
 =====================================  =======  =======  =======  =======
 
-The schematic row has no plate wiring (a scratch run of the same bench). Every corner is under
+The schematic row has no plate wiring (the same bench with ``--schematic``). Every corner is under
 the 3% limit, but signoff still judges bank_weighting on the schematic, because the bench also holds
 ``line_q5``, which is never drawn. The row stays open in ``signoff/pending``.
+
+On the extraction the open-branch residue is above the 0.1 of the branch MIM that the band plan
+allows, at 0.117 to 0.135 for the 1-unit branch and 0.109 to 0.127 for the 4-unit branch over the
+four corners (``bank_branch`` with the extracted bank), against 0.069 to 0.081 on the schematic.
+The difference is the plate wiring, most of which lies inside the switch.
 
 You draw the bank with ``make gds`` and picture it with ``make plot``, which renders every drawn
 block with ``layout/plot.py``.

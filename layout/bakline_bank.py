@@ -60,9 +60,11 @@ def boxes(cell, name):
 PITCH = 11.4
 BRANCH = [2, 2, 1, 0, 1, 2, 2]
 MIM = 8.38
-MIM_X = -32.88
+MIM_X = -33.88
 SWITCH_X = -21.8
-SWITCH_SHIFT = -1.06
+SWITCH_SHIFT = 1.0
+FINGERS = 10
+FINGER = 2.0
 MOSCAP_X = -9.26
 MOSCAP_RISE = 2.0
 TRACK = {"plate0": -20.5, "switch0": -19.1, "plate1": -17.7, "switch1": -16.3,
@@ -71,7 +73,7 @@ GATE_TRACKS = {2: [0.0], 1: [-0.8, 0.8], 0: [-1.6, 1.6]}
 SPINE_X = MOSCAP_X + 6.01
 HEAD_Y = -2.33
 FIXED_Y = 7 * PITCH
-PLATE_STACKS = (3, 9, 17)
+PLATE_STACKS = (1, 5, 9)
 
 
 def rows_of(branch):
@@ -89,35 +91,39 @@ def switch(row, trans):
     start = base + SWITCH_SHIFT
     own = db.DTrans(db.DTrans.R90, SWITCH_X, start)
     local = trans * own
-    place("nmos", {"w": "20u", "l": "0.13u", "ng": "20"}, local)
+    place("nmos", {"w": f"{FINGERS * FINGER:g}u", "l": "0.13u", "ng": str(FINGERS)}, local)
+    end = 0.23 + 0.51 * FINGERS
+    middle = FINGER / 2
+    bus = FINGER + 0.33
 
     # Gate bar, one contact a finger, and the Metal1 bus over it
-    shape("GatPoly", 0.255, 1.18, 10.245, 1.48, local)
-    for k in range(20):
+    shape("GatPoly", 0.255, FINGER + 0.18, 0.555 + 0.51 * (FINGERS - 1), FINGER + 0.48, local)
+    for k in range(FINGERS):
         centre = 0.405 + 0.51 * k
-        shape("Cont", centre - 0.08, 1.25, centre + 0.08, 1.41, local)
-    shape("Metal1", 0.07, 1.20, 10.43, 1.46, local)
+        shape("Cont", centre - 0.08, bus - 0.08, centre + 0.08, bus + 0.08, local)
+    shape("Metal1", 0.07, FINGER + 0.20, end, FINGER + 0.46, local)
 
     # Sources out to a rail, drains up to a Metal2 bar
-    for k in range(0, 21, 2):
+    for k in range(0, FINGERS + 1, 2):
         shape("Metal1", 0.07 + 0.51 * k, -0.8, 0.23 + 0.51 * k, 0.0, local)
-    shape("Metal1", 0.07, -0.8, 10.43, -0.5, local)
-    for k in range(1, 21, 2):
-        via(1, 2, 0.15 + 0.51 * k, 0.5, local)
-    shape("Metal2", 0.15 + 0.51 - 0.145, 0.355, 0.15 + 0.51 * 19 + 0.145, 0.645, local)
+    shape("Metal1", 0.07, -0.8, end, -0.5, local)
+    for k in range(1, FINGERS + 1, 2):
+        via(1, 2, 0.15 + 0.51 * k, middle, local)
+    shape("Metal2", 0.15 + 0.51 - 0.145, middle - 0.145, 0.15 + 0.51 * (FINGERS - 1) + 0.145, middle + 0.145,
+          local)
 
     # Plate down to the drain bar at three points
     for k in PLATE_STACKS:
         y = start + 0.15 + 0.51 * k
-        via(2, 5, SWITCH_X - 0.5, y, trans)
-        shape("Metal5", MIM_X + MIM + 0.5, y - 0.3, SWITCH_X - 0.2, y + 0.3, trans)
+        via(2, 5, SWITCH_X - middle, y, trans)
+        shape("Metal5", MIM_X + MIM + 0.5, y - 0.3, SWITCH_X - middle + 0.3, y + 0.3, trans)
     branch = BRANCH[row]
-    plate_y = start + 0.15 + 0.51 * 9
-    gate_y = start + 0.15 + 0.51 * 6
-    shape("Metal3", SWITCH_X - 0.5, plate_y - 0.15, TRACK[f"plate{branch}"], plate_y + 0.15, trans)
+    plate_y = start + 0.15 + 0.51 * PLATE_STACKS[1]
+    gate_y = start + 0.15 + 0.51 * 3
+    shape("Metal3", SWITCH_X - middle, plate_y - 0.15, TRACK[f"plate{branch}"], plate_y + 0.15, trans)
     via(3, 4, TRACK[f"plate{branch}"], plate_y, trans)
-    via(1, 3, SWITCH_X - 1.33, gate_y, trans)
-    shape("Metal3", SWITCH_X - 1.33, gate_y - 0.15, TRACK[f"switch{branch}"], gate_y + 0.15, trans)
+    via(1, 3, SWITCH_X - bus, gate_y, trans)
+    shape("Metal3", SWITCH_X - bus, gate_y - 0.15, TRACK[f"switch{branch}"], gate_y + 0.15, trans)
     via(3, 4, TRACK[f"switch{branch}"], gate_y, trans)
     return plate_y, gate_y
 
@@ -188,7 +194,7 @@ def half(trans, node):
     # Tank node over the unit MIM top plates up to the fixed MIM
     centre = MIM_X + MIM / 2
     shape("TopMetal1", centre - 1.0, 0.41, centre + 1.0, FIXED_Y + 1.0, trans)
-    place("cmim", {"w": "20u", "l": "15.9u"}, trans * db.DTrans(MIM_X, FIXED_Y))
+    place("cmim", {"w": "20u", "l": "14.4u"}, trans * db.DTrans(MIM_X, FIXED_Y))
 
     # Fixed MIM bottom plate over to the tie spine
     shape("Metal5", MIM_X + 20.0, FIXED_Y - 0.6, SPINE_X + 0.4, FIXED_Y + 0.2, trans)

@@ -36,8 +36,10 @@ transmission lines.
 
 Every figure below comes from the `signoff run signoff/bakline.toml` of one `.ci/run` on a clean
 clone (deterministic: fixed mismatch seeds and a seeded start-up kick). The core is drawn, and every row simulates its capacitance extraction. The bank is
-drawn and judged on its extraction in its own configuration, but it stays schematic in these rows,
-because its extracted netlist slows each transient about 28 times. The tail mirror, the amplitude
+drawn too, but it was still schematic in these rows when the table was taken. The rows now simulate
+the extracted bank as well, with its switch in 2 um fingers and its fixed MIM retuned
+(`doc/failures.rst`). osc at tt then gives 5.1993 GHz, -14.2 dBm and 2.74 ns (`signoff sim`, not
+a `.ci/run`), and the other rows have not been rerun with it. The tail mirror, the amplitude
 loop and the buffers are schematic, with estimated wire loads on the routes between blocks.
 Corners: tt (27 C, 1.2 V), ss_cold (-20 C, 1.08 V, wcs passives), ss_hot (85 C, 1.08 V, wcs
 passives) and ff_cold (-20 C, 1.32 V, bcs passives). Mismatch rows use six fixed-seed samples at
@@ -102,7 +104,7 @@ specification's ranges (`crossings/`, outside CI). `make lines` regenerates the 
 rows in `signoff/bakline.toml`, and the drawn blocks with their DRC, LVS, extraction and own rows in
 `signoff/bakline_core.toml`, `bakline_bank.toml` and `bakline_tail.toml`. Only a run that ends
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in
-`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took 18 minutes on 8 cores, most of it in the band sweep (eight 30 ns transients at each corner on the extracted core) and the planted faults.
+`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took 18 minutes on 8 cores, most of it in the band sweep (eight 30 ns transients at each corner on the extracted core) and the planted faults. That run had the schematic bank. The extracted bank makes each transient of the macro about 2.3 times slower, and one corner of the band sweep took 20 minutes alone.
 
 ## Layout of the repository
 
