@@ -13,7 +13,7 @@ XMR2 ref_d gate_cm ref_s vss sg13_lv_nmos w=4u l=0.13u ng=1  ; same as XMR1
 XCDET det_s vss cap_cmim w=4u l=4u                         ; 25 fF hold, filters the 2 f0 ripple
 XRDD det_s sink vss rppd w=0.5u l=1.9u                     ; 1 kohm, linearizes the detector over the corners
 XRDR ref_s sink vss rppd w=0.5u l=1.9u                     ; same as XRDD
-XMB sink nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2       ; 100 uA shared by the two branches
+XMB sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=2         ; 100 uA shared by the two branches
 
 * difference of the branch currents into the error diode
 XMPA det_d det_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8    ; wide for a low V_SG, keeps the detector saturated at ss
@@ -21,12 +21,19 @@ XMPB err det_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8      ; detector current in
 XMPC ref_d ref_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8    ; same as XMPA
 XMPE ref_n ref_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8    ; copy of the reference current
 XMNA ref_n ref_n vss vss sg13_lv_nmos w=2u l=0.3u ng=1     ; NMOS diode for that copy
-XMNB err ref_n vss vss sg13_lv_nmos w=2u l=0.3u ng=1       ; reference current out of err
+XMNB err ref_n vss vss sg13_lv_nmos w=2.3u l=0.3u ng=1     ; 1.15 times the reference current out of err, so no steal flows until the detector exceeds the reference by about 7 uA, above the mirror offsets
 XMSD err err vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; error diode, short like XMST for a small gate load on err
+XCERR err vss cap_cmim w=12.6u l=12.6u                    ; 250 fF, the dominant pole of the loop
 
 * proportional steal from the tail diode
 XMST ctrl err steal_s vss sg13_lv_nmos w=64u l=0.13u ng=32  ; 32 times the error current; 40 times rings at ss, -20 C, 1.32 V and 48 times at ff_cold
-XMSL steal_s nbias vss vss sg13_lv_nmos w=24u l=0.3u ng=12  ; six times the reference, so the steal stops near 600 uA; that is above the diode feed, so a long overshoot can still starve the tail
+XMSL steal_s bound_n vss vss sg13_lv_nmos w=80u l=0.3u ng=40  ; 20 times XMBD, about 500 uA; only 50 mV at the 270 uA that ff_cold needs, where a long device at nbias held the amplitude at 0.92 V
+
+* low-V_GS bias for the steal bound
+XMBF bound_p nbias vss vss sg13_lv_nmos w=0.5u l=1u ng=1    ; a quarter of the reference
+XMBP bound_p bound_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMBQ bound_n bound_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMBD bound_n bound_n vss vss sg13_lv_nmos w=4u l=0.3u ng=2   ; wide at 25 uA for a low V_GS
 
 * hold err at vss while en is low
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; inverter, static load only

@@ -24,7 +24,8 @@ XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; inverter, static lo
 XMEN ctrl enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; on the gate, so no switch drop in the tail's headroom
 
 * replica of one core NMOS for ngate
-XMPM ngate pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=4      ; 100 uA into the replica
+XMPM ngate pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=2      ; 50 uA into the replica
+XRSUP vdd ngate vss rppd w=0.5u l=20u                      ; about 10 kohm, adds 30 uA to 50 uA rising with vdd; ngate then rises about 75 mV from 1.08 V to 1.32 V, which lowers the pushing at ss_cold by about a quarter
 XMREP ngate ngate reps vss sg13_lv_nmos w=1.8u l=0.13u ng=1  ; 36 um / 20, 100 uA against 2 mA
-XRREP reps vss vss rppd w=1u l=7.8u                        ; 2.0 kohm, puts the tail node 50 mV above V_DS,sat at ss 85 C
+XRREP reps vss vss rppd w=1u l=10.5u                       ; 2.7 kohm, as high as ngate may go at ss, -20 C, 1.08 V (vdd - 0.17 V)
 .ends bakline_tail
