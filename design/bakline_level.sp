@@ -11,8 +11,8 @@ XMD2 det_d gn det_s vss sg13_lv_nmos w=4u l=0.13u ng=1     ; same as XMD1, the p
 XMR1 ref_d gate_cm ref_s vss sg13_lv_nmos w=4u l=0.13u ng=1  ; matches XMD1, so the branches balance at zero amplitude
 XMR2 ref_d gate_cm ref_s vss sg13_lv_nmos w=4u l=0.13u ng=1  ; same as XMR1
 XCDET det_s vss cap_cmim w=4u l=4u                         ; 25 fF hold, filters the 2 f0 ripple
-XRDD det_s sink vss rppd w=0.5u l=1.9u                     ; 1 kohm, linearizes the detector over the corners
-XRDR ref_s sink vss rppd w=0.5u l=1.9u                     ; same as XRDD
+XRDD det_s sink vss rppd w=0.5u l=0.95u                    ; 500 ohm, linearizes the detector over the corners
+XRDR ref_s sink vss rppd w=0.5u l=0.95u                     ; same as XRDD
 XMB sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=2         ; 100 uA shared by the two branches
 
 * difference of the branch currents into the error diode
@@ -23,7 +23,7 @@ XMPE ref_n ref_d vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8    ; copy of the referen
 XMNA ref_n ref_n vss vss sg13_lv_nmos w=2u l=0.3u ng=1     ; NMOS diode for that copy
 XMNB err ref_n vss vss sg13_lv_nmos w=2.3u l=0.3u ng=1     ; 1.15 times the reference current out of err, so no steal flows until the detector exceeds the reference by about 7 uA, above the mirror offsets
 XMSD err err vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; error diode, short like XMST for a small gate load on err
-XCERR err vss cap_cmim w=12.6u l=12.6u                    ; 250 fF, the dominant pole of the loop
+XCERR err vss cap_cmim w=18u l=18u                        ; 500 fF, the dominant pole of the loop
 
 * proportional steal from the tail diode
 XMST ctrl err steal_s vss sg13_lv_nmos w=64u l=0.13u ng=32  ; 32 times the error current; 40 times rings at ss, -20 C, 1.32 V and 48 times at ff_cold
