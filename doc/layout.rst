@@ -257,7 +257,7 @@ Tail layout
 The tail mirror (``bakline_tail``) is drawn by ``layout/bakline_tail.py`` in the same way as the core and
 the bank. It draws exactly the schematic ``design/bakline_tail.sp``. The script takes its layers, ports,
 PCell placement and via stacks from ``layout/kit.py``, a small module of drawing helpers that later
-scripts can share. The block is 62.6 um wide and 52.6 um tall.
+scripts can share. The block is 60.8 um wide and 52.6 um tall.
 
 .. image:: bakline_tail.png
 
@@ -276,15 +276,18 @@ The rows face gates down, up, down and up from the bottom, so that the first and
 vss rail, the second and third a ctrl bus, and the third and fourth another vss rail. A ptap1 bar lies
 under each rail.
 
-The PMOS mirror is one row of 2-finger segments of 12 um fingers at l = 1 um, placed as dummy, XMPT,
-XMPM, XMPT, XMPT, XMPD, XMPT and mirrored about the centre line. This gives XMPT 16 fingers and XMPD
-and XMPM 4 each, every device with its centroid at the centre. The row is flipped so that its sources
-land on the ntap1 bar that carries vdd, and the feed switch XMPS and the enable inverter's XMIP stand
-to its right in the same NWell.
+The PMOS mirror is one row of 2-finger segments of 12 um fingers at l = 1 um. From the left end to the
+centre, it holds a dummy, two XMPT segments, one XMPD segment and two more XMPT segments. The single
+XMPM segment stands in the centre, and the right half is the mirror image of the left. This gives XMPT
+16 fingers, XMPD 4 and XMPM 2, every device with its centroid at the centre. The row is flipped so that
+its sources land on the ntap1 bar that carries vdd, and the feed switch XMPS and the enable inverter's
+XMIP stand to its right in the same NWell.
 
 Between the array and the PMOS row, a row of small NMOS devices holds XRPIN, the reference pair XMREF
 and XMNP as 1-finger segments placed dummy, A, B, B, A, dummy, then the cascode XMTC, XMEN, XMIN and
-XRREP. A ptap1 bar runs over this row, and a channel of twelve Metal3 tracks runs under it.
+XRREP. The 20 um XRSUP lies above XRREP, shifted 0.6 um to the right so that the heads of the two
+resistors drop to the channel on separate lines. A ptap1 bar runs over this row, and a channel of twelve
+Metal3 tracks runs under it.
 
 Routing
 -------
@@ -303,7 +306,7 @@ tail_diode    Metal4          one 1.4 um column over each column of XMTD segment
                               the channel
 ngate, reps   Metal4          from the replica's drain and source down to the channel
 feed, pbias   Metal2          drain buses across the PMOS row, Metal4 risers to the channel
-ngate (PMOS)  Metal2          drain bus of XMPM, Metal4 riser to the channel
+ngate (PMOS)  Metal2          drain bus of XMPM, Metal4 riser 1 um right of the pbias riser
 other nets    Metal3          channel tracks, reached by Metal2 drops from the small devices
 ============  ==============  ============================================================
 
@@ -334,20 +337,38 @@ These figures are from the run of ``signoff run signoff/bakline_tail.toml`` on t
 Check                                  Result
 =====================================  ===================================================
 DRC (kit deck)                         pass, no violation
-LVS                                    pass, 15 devices and 8 ports match
+LVS                                    pass, 16 devices and 8 ports match
 ``layout/rules.py``                    pass (LU.b farthest N+ 3.40 um from a tie)
-Extracted wiring, whole cell           304.9 fF
-Extracted wiring on ctrl               95.4 fF
+Extracted wiring, whole cell           300.0 fF
+Extracted wiring on ctrl               95.3 fF
 Extracted wiring on tail               107.1 fF
-Extracted wiring on ngate              17.1 fF
+Extracted wiring on ngate              12.5 fF
 Extracted wiring on nbias              10.9 fF
 =====================================  ===================================================
 
 The wiring on a net is the sum of every extracted capacitor on it, coupling included. Most of the wiring
 on tail lies between its row buses and the vss rails and source strips (83 fF). The ctrl figure is
 above the 30 fF that ``tb/tail_mirror.sp`` assumes for the route to the level loop, though it is small
-against the gate of XMTAIL. The row tail_mirror_error is still judged on the schematic, because the
-level loop in its bench has no layout.
+against the gate of XMTAIL.
+
+The row tail_mirror_error is judged on the schematic in the sign-off run, because the level loop in its
+bench has no layout, so the run reports it open. The extracted figures below come from
+``signoff sim signoff/bakline_tail.toml tail_mirror --corner tt,ss_cold,ss_hot,ff_cold --out build/tail_mirror``,
+which runs the Magic extraction of the tail mirror with the schematic of the level loop. The schematic
+figures are from the same command with ``--schematic`` and ``--out build/tail_mirror_sch``. The limit
+is 10%.
+
+=========  ================  =========
+Corner     Extracted layout  Schematic
+=========  ================  =========
+tt         0.3899%           0.3900%
+ss_cold    1.158%            1.158%
+ss_hot     0.3905%           0.3905%
+ff_cold    0.5746%           0.5747%
+=========  ================  =========
+
+The two agree to the third digit, because the extraction holds no wire resistance and the bench
+takes an operating point.
 
 You draw the tail mirror with ``make gds``, check it with ``make rules`` and picture it with
 ``make plot``.

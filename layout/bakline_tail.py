@@ -255,18 +255,18 @@ def mos(kind, w, l, ng, x, nets, flip=False):
     return x + strips[-1] + 0.23
 
 
-def resistor(w, l, x, nets):
+def resistor(w, l, x, nets, base=NMOS_BASE):
     """rppd lying along the row, a head at each end dropped to the channel."""
     origin = x + l + 0.61
-    place("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}, db.DTrans(db.DTrans.R90, origin, NMOS_BASE))
-    y = NMOS_BASE + w / 2
+    place("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}, db.DTrans(db.DTrans.R90, origin, base))
+    y = base + w / 2
     for net, hx in zip(nets, (origin - l - 0.28, origin + 0.28)):
         via(1, 2, hx, y)
         pins.append((net, hx, y, "Metal2", 0.2))
     return origin + 0.61
 
 
-# Place XRPIN, the matched pair between dummies, the cascode and enable devices, and XRREP
+# Place XRPIN, the matched pair between dummies, the cascode and enable devices, XRREP and XRSUP
 SPACE = 1.3
 x = OUTER_LEFT + 1.0
 x = resistor(2, 2, x, ("iref", "nbias")) + SPACE
@@ -278,13 +278,20 @@ for nets in (DUMMY, REFERENCE, COPY, COPY, REFERENCE, DUMMY):
 x = mos("nmos", 7.2, 0.13, 4, x, {"d": "ctrl", "g": "ngate", "s": "tail_diode"}) + SPACE
 x = mos("nmos", 2, 0.13, 1, x, {"d": "ctrl", "g": "enb", "s": "vss"}) + SPACE
 x = mos("nmos", 0.5, 0.13, 1, x, {"d": "enb", "g": "en", "s": "vss"}) + SPACE
-x = resistor(1, 7.8, x, ("reps", "vss"))
+replica_resistor = x
+x = resistor(1, 10.5, x, ("reps", "vss"))
+
+# Stack XRSUP over XRREP, offset so that their heads drop on separate lines
+SUPPLY_BASE = NMOS_BASE + 1.9
+SUPPLY_OFFSET = 0.6
+x = max(x, resistor(0.5, 20, replica_resistor + SUPPLY_OFFSET, ("ngate", "vdd"), SUPPLY_BASE))
 print(f"placed the small NMOS row from x {OUTER_LEFT + 1.0:.2f} to {x:.2f}")
 
 # PMOS mirror row of 2-finger segments, flipped so that the sources face the channel
 L_PITCH = 1.38
 FINGER_LENGTH = 12.0
-MIRROR_HALF = ["dummy", "feed", "ngate", "feed", "feed", "pbias", "feed"]
+MIRROR_HALF = ["dummy", "feed", "feed", "pbias", "feed", "feed"]
+MIRROR_CENTRE = "ngate"
 DRAIN_Y = {"feed": 3.0, "pbias": 6.0, "ngate": 9.0}
 MIRROR_GATE = FINGER_LENGTH + 0.18
 
@@ -307,12 +314,12 @@ def mirror_segment(net, trans):
     via(1, 2, centre(1, L_PITCH), DRAIN_Y[net], trans)
 
 
-kinds = MIRROR_HALF + MIRROR_HALF[::-1]
+kinds = MIRROR_HALF + [MIRROR_CENTRE] + MIRROR_HALF[::-1]
 sizes = [width(1 if net == "dummy" else 2, L_PITCH) for net in kinds]
 left = -(sum(sizes) + GAP * (len(sizes) - 1)) / 2
 mirror = []
 for index, (net, size) in enumerate(zip(kinds, sizes)):
-    mirrored = index >= len(MIRROR_HALF)
+    mirrored = index > len(MIRROR_HALF)
     trans = db.DTrans(db.DTrans.R180 if mirrored else db.DTrans.M0, left + size if mirrored else left, PMOS_TOP)
     mirror_segment(net, trans)
     mirror.append((net, left, left + size))
@@ -327,15 +334,19 @@ drain_x = {}
 for net, left, right in mirror:
     if net != "dummy":
         drain_x.setdefault(net, []).append((left + right) / 2)
+
+# Keep the ngate riser 1 um off the centre line, clear of the pbias riser there
+risers = {"feed": max(drain_x["feed"]) - 0.5, "ngate": max(drain_x["ngate"]) + 1.0}
 for net, xs in drain_x.items():
-    shape("Metal2", min(xs) - 0.3, DRAIN_Y[net] - 0.3, max(xs) + 0.3, DRAIN_Y[net] + 0.3, flip)
+    ends = xs + [risers[net]] if net in risers else xs
+    shape("Metal2", min(ends) - 0.3, DRAIN_Y[net] - 0.3, max(ends) + 0.3, DRAIN_Y[net] + 0.3, flip)
 
 # Raise pbias from the gate bus through the XMPD drains, and feed and ngate from their buses
 gate_y = PMOS_TOP - MIRROR_GATE - 0.15
 via(1, 4, 0.0, gate_y)
 via(2, 4, 0.0, PMOS_TOP - DRAIN_Y["pbias"])
 pins.append(("pbias", 0.0, gate_y, "Metal4", 0.2))
-for net, x in (("feed", max(drain_x["feed"]) - 0.5), ("ngate", min(drain_x["ngate"]) + 0.5)):
+for net, x in risers.items():
     via(2, 4, x, PMOS_TOP - DRAIN_Y[net])
     pins.append((net, x, PMOS_TOP - DRAIN_Y[net], "Metal4", 0.2))
 
