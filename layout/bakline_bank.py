@@ -194,7 +194,7 @@ def half(trans, node):
     # Tank node over the unit MIM top plates up to the fixed MIM
     centre = MIM_X + MIM / 2
     shape("TopMetal1", centre - 1.0, 0.41, centre + 1.0, FIXED_Y + 1.0, trans)
-    place("cmim", {"w": "20u", "l": "14.4u"}, trans * db.DTrans(MIM_X, FIXED_Y))
+    place("cmim", {"w": "20u", "l": "14.75u"}, trans * db.DTrans(MIM_X, FIXED_Y))
 
     # Fixed MIM bottom plate over to the tie spine
     shape("Metal5", MIM_X + 20.0, FIXED_Y - 0.6, SPINE_X + 0.4, FIXED_Y + 0.2, trans)
