@@ -8,6 +8,9 @@ from bakline import measure, raw
 
 DECK = os.path.join("tb", "band.sp")
 STOP = 30e-9
+SWEEP = "foreach band_code 0 1 2 3 4 5 6 7"
+# Two groups of four codes halve the wall time of a corner
+CODE_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted")
 
 
@@ -18,28 +21,43 @@ def environment(name):
     return value
 
 
-def write_deck(folder, header, netlist):
-    """Join the corner's header, the cells and the band deck into one run deck."""
+def write_decks(folder, header, netlist):
+    """Join the corner's header, the cells and the band deck into one run deck a group of codes."""
     with open(DECK) as stream:
         title, body = stream.read().split("\n", 1)
-    path = os.path.join(folder, "band_run.sp")
-    with open(path, "w") as stream:
-        stream.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    return path
+    if body.count(SWEEP) != 1:
+        raise measure.MeasureError(f"{DECK} does not hold the line '{SWEEP}'")
+    paths = []
+    for group, codes in enumerate(CODE_GROUPS):
+        part = body.replace(SWEEP, "foreach band_code " + " ".join(str(code) for code in codes))
+        path = os.path.join(folder, f"band_run{group}.sp")
+        with open(path, "w") as stream:
+            stream.write(f"{title}\n.include {header}\n.include {netlist}\n{part}")
+        paths.append(path)
+    return paths
 
 
-def simulate(folder, deck):
-    """Run ngspice once over the eight codes; any error voids the sweep."""
-    log = os.path.join(folder, "band_run.log")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT, check=False)
-    with open(log) as stream:
-        text = stream.read()
-    found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise measure.MeasureError(f"ngspice failed ({reason}), see {log}")
+def simulate(folder, decks):
+    """Run the groups side by side, one ngspice each; any error voids the sweep."""
+    runs = []
+    for deck in decks:
+        log = os.path.splitext(deck)[0] + ".log"
+        stream = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        runs.append((process, stream, log))
+
+    failures = []
+    for process, stream, log in runs:
+        returncode = process.wait()
+        stream.close()
+        with open(log) as text:
+            found = ERRORS.search(text.read())
+        if returncode != 0 or found:
+            reason = found.group(0).strip() if found else f"exit code {returncode}"
+            failures.append(f"ngspice failed ({reason}), see {log}")
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
 
 
 def sweep(folder):
@@ -55,9 +73,10 @@ def sweep(folder):
 def main():
     try:
         folder = environment("SIGNOFF_DIR")
-        deck = write_deck(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-        print(f"band: running eight codes in {folder}", file=sys.stderr, flush=True)
-        simulate(folder, deck)
+        decks = write_decks(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        print(f"band: running eight codes as {len(decks)} runs in {folder}", file=sys.stderr,
+              flush=True)
+        simulate(folder, decks)
         figures = measure.band_figures(sweep(folder))
     except (measure.MeasureError, raw.RawError, OSError) as error:
         message = f"band: FAILED: {error}"

@@ -320,8 +320,11 @@ run ``iref_step``, ``band``, mismatch samples, the enable toggle or most crossin
      - A defined negative offset on the error node larger than the systematic error plus 3 sigma
        (a sink of 6 uA to 8 uA from nbias), which then sets the amplitude, and matched V_DS and
        longer devices in the error mirrors.
-     - Open (``signoff/pending``). ``osc`` and ``band`` at ss_hot with mismatch samples, and a DC
-       bench of the zero-amplitude steal with 3-sigma offsets, would cover it.
+     - Mended in part. XMNB takes 1.15 times the reference current out of err (about 7 uA) and
+       the bias mirrors are 1 um long. ``tail_mirror`` reads 0.3% to 1.2% at the four corners. With
+       30 mismatch samples (``signoff sim ... tail_mirror --samples 30``) the median is 3.7% at
+       ss_hot and 3.5% at ff_cold, and 3 and 5 samples exceed 10% (12.0% and 12.7% at most), so a
+       larger offset or larger detector devices are still needed for 3 sigma.
    * - R32
      - The steal bound is six times the reference, about 600 uA, above the diode feed (354 uA at
        ss_hot, 478 uA at ff_cold). Fully driven, the steal leaves the tail 0.002 mA to 0.16 mA, and
@@ -329,20 +332,27 @@ run ``iref_step``, ``band``, mismatch samples, the enable toggle or most crossin
      - medium
      - Take the bound from a copy of the diode feed at about 0.8. The netlist comment now states the
        bound as it is.
-     - Open (``signoff/pending``). A DC bench at full deflection printing the least tail current.
+     - Not mended. A bound at 0.8 of the feed held ff_cold at 0.66 V to 0.92 V, because the bound
+       device degenerates the steal (``doc/failures.rst``). The bound is now 20 times a 25 uA
+       low-V_GS diode, about 500 uA, which is still above the feed (370 uA to 405 uA). Open in
+       ``signoff/pending``.
    * - R33
      - The ff_cold start-up envelope rings with a 2.8 ns period and decays with about 3 ns, a damping
        ratio of about 0.15, and 48 times the error current rings, so the gain margin is about 1.2.
      - medium
      - Compensate the error node for a damping ratio of at least 0.5 and a gain margin of at least 2.
-     - Open (``signoff/pending``). ``iref_step`` gives 17% at worst against 25%; ``osc`` and
-       ``iref_step`` at ff_cold with mismatch samples would cover it.
+     - Mended. A 500 fF MIM on err sets the dominant pole. Scratch ``iref_step`` runs give 2.3% at
+       ff_cold and 3.8% at ss_hot, and the ss_cold push run at 1.32 V settles. Mismatch samples
+       at ff_cold were not run.
    * - R34
      - While en is low the enable switch sinks the whole diode feed (354 uA to 478 uA) and the tail
        leaks 25 uA to 86 uA, about 0.5 mW with the macro off.
      - low
      - Switch the feed itself off, or add a series switch.
-     - Open (``signoff/pending``). A DC operating point with en low printing the supply current.
+     - Mended in part. XMPS opens the diode feed while en is low, and the tail carries under
+       0.1 uA. A DC operating point of the tail and level with en low draws 0.34 mA to 0.44 mA
+       besides the 100 uA bench current (reference copy, replica, detector sink and bound
+       diode), 0.4 mW to 0.6 mW. Open in ``signoff/pending``.
    * - R35
      - The detector loads gp and gn with 7.8 fF to 8.1 fF, about 3.5 fF referred to the tank node
        (5 fF with the gate route), against a comment that said under 3 fF.

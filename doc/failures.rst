@@ -149,6 +149,46 @@ ss_hot, against ±10%), and a slow integrator beside the proportional path wound
 overshoot in every form tried. Mirror offsets in the loop leave about 86 uA of steal at zero
 amplitude at ss_hot, which is most of the 12.7% to 28.3% of tail_mirror_error against 10%.
 
+Loop revision for the tail mirror and the steal bound
+----------------------------------------------------
+
+tail_mirror_error missed its 10% by 12.7% to 28.3% with the fourth loop. Probing a copy of the
+``tail_mirror`` deck at the four corners showed two causes. The error stage left 60 uA to 76 uA of
+steal at zero amplitude, and the diode feed itself ran from 344 uA (ss_cold) to 437 uA (ff_cold)
+against 400 uA, because the reference copy XMNP and the feed XMPT were 0.3 um long and saw V_DS from
+0.37 V to 0.8 V over the supply range. The bias mirrors are now 1 um long (reference and copy 2u/1u,
+PMOS 48u/1u), and XMNB takes 1.15 times the reference current out of the error node, so no steal
+flows until the detector exceeds the reference by about 7 uA. The row then reads 0.3% to 1.2% at
+the four corners (``tail_mirror``). The buffer sinks and the detector's sink moved to the 1 um
+reference with it.
+
+Taking the steal bound from a 1 um device at nbias, three times the reference as design review R32
+asks, held the ff_cold amplitude at 0.92 V against 0.54 V. That device sat in triode at the steal
+that ff_cold needs (159 uA at V_DS 0.13 V), so it degenerated the steal device. The bound is now
+a wide 0.3 um device on a low-V_GS diode fed with 25 uA, 20 times that diode (about 500 uA), which
+drops 50 mV at the 270 uA that ff_cold needs. Bounds of 12 and 16 times gave 0.79 V and 0.66 V at
+ff_cold (scratch ``osc`` runs), so a bound of 0.8 of the feed costs amplitude that the band rows
+cannot spare at ff_cold.
+
+The first revision raised the pushing at ss_cold from 107 MHz/V to 163 MHz/V against 150 MHz/V
+(``push``). The long PMOS copy made the replica current, and so ngate, independent of the supply,
+where the short one had let ngate rise with vdd and cancel part of the pushing. The replica is now
+fed 50 uA from the PMOS mirror and about 30 uA to 50 uA through XRSUP from vdd, and pushing at
+ss_cold is 120 MHz/V. Lowering the replica current without XRSUP gave 145 MHz/V, and returning XMPM
+to 0.3 um made the ss_cold push run ring (16% span over the last 5 ns).
+
+The error node now carries a 500 fF MIM as the loop's dominant pole, and the detector's source legs
+are 500 ohm. iref_step gives 2% to 5% overshoot at ss_hot and ff_cold against 17% to 26% before,
+and the ss_cold push run at 1.32 V settles. With 500 ohm legs and 250 fF the ff_cold run did not
+settle before the step (3.5% span over 5 ns).
+
+The tail's V_DS margin in oscillation at ss_hot is 22 mV, against the 50 mV of the plan
+(``headroom``). The tail node sits lower as the held amplitude grows. Three changes were run at
+ss_hot: raising the replica resistor from 2.0 kohm to 2.7 kohm (ngate then reaches vdd - 0.17 V at
+ss_cold, the most it may) gave 7 mV to 18 mV, a tail of 720 um in place of 480 um gave 10 mV more,
+and halving the detector's degeneration gave 22 mV with 0.42 V held at code 4. A lower amplitude
+would give the margin back but costs output power at ss_hot.
+
 Band unit against the supply
 ----------------------------
 

@@ -80,3 +80,17 @@ def test_band_command_with_broken_header_fails(tmp_path, cli):
     assert result.returncode != 0
     assert "FAILED" in result.stdout
     assert "error_pct" not in result.stdout
+
+
+def test_band_decks_split_the_codes(tmp_path):
+    print("writing the band decks and reading back their code groups")
+    decks = band.write_decks(str(tmp_path), "header.spice", "cells.spice")
+    groups = []
+    for deck in decks:
+        text = open(deck).read()
+        assert ".include header.spice" in text and ".include cells.spice" in text
+        lines = [line for line in text.splitlines() if line.strip().startswith("foreach band_code")]
+        assert len(lines) == 1
+        groups.append([int(code) for code in lines[0].split()[2:]])
+    assert sorted(code for group in groups for code in group) == list(range(8))
+    assert all(groups)
