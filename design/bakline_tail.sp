@@ -12,11 +12,11 @@ XMPD pbias pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=4      ; PMOS diode at 100 u
 * tail diode on ctrl, trimmed by the level loop
 XMPT feed pbias vdd vdd sg13_lv_pmos w=192u l=1u ng=16     ; 400 uA into the tail diode, the full setting; keeps the pole of ctrl high at ff, where the loop leaves the diode 60 uA
 XMPS ctrl enb feed vdd sg13_lv_pmos w=16u l=0.13u ng=8      ; opens the feed while en is low, 15 mV drop at 400 uA
-XMTD tail_diode ctrl vss vss sg13_lv_nmos w=48u l=0.13u ng=24  ; one tenth of the tail
+XMTD tail_diode ctrl vss vss sg13_lv_nmos w=48u l=0.13u ng=8   ; one tenth of the tail
 XMTC ctrl ngate tail_diode vss sg13_lv_nmos w=7.2u l=0.13u ng=4  ; cascode from ngate, holds the diode's drain near the tail node so DIBL does not skew the ratio
 
 * tail device
-XMTAIL tail ctrl vss vss sg13_lv_nmos w=480u l=0.13u ng=240  ; 10 times the diode, 4.0 mA full; V_DS,sat 0.14 V at 1 mA and 85 C, short for a small gate
+XMTAIL tail ctrl vss vss sg13_lv_nmos w=480u l=0.13u ng=80   ; 10 times the diode, 4.0 mA full; V_DS,sat 0.14 V at 1 mA and 85 C, short for a small gate
 
 * enable: hold ctrl at vss while en is low
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; inverter, static load only

@@ -37,9 +37,9 @@ top level          bakline              the six blocks and estimated wire loads 
 line (testbench)   line_q5, line_q1p84  24-section RLGC ladders from ``design/line.py``, 4.428 mm
 =================  ===================  ===============================================================
 
-The wire loads are estimates of the routes between blocks, not extraction. The core and the bank
-are drawn (``doc/layout.rst``), and every row of ``signoff/bakline.toml`` simulates their
-extracted netlists, while the tail mirror, the level loop and the buffers stay schematic.
+The wire loads are estimates of the routes between blocks, not extraction. The core, the tail
+mirror and the bank are drawn (``doc/layout.rst``), and every row of ``signoff/bakline.toml``
+simulates their extracted netlists, while the level loop and the buffers stay schematic.
 
 Ports
 -----

@@ -113,21 +113,23 @@ A gate bars, 5.7 fF in the NMOS B halves, 3.1 fF in XCC1 and 1.3 fF in its drop.
 between xp and xn, about 1.8 fF lies inside the PMOS halves (drain strips against the other node's
 gate fingers) and 0.3 fF between the MIMs' top plates.
 
-The loop gain at 5.2 GHz (``core_gain``, the extracted core on the schematic tail mirror and level
-loop) is taken from the same run:
+The loop gain at 5.2 GHz (``core_gain``, the extracted core on the extracted tail mirror and the
+schematic level loop) is taken from the run of ``signoff run signoff/bakline_core.toml``:
 
 =========  =========
 Corner     loop_gain
 =========  =========
-tt         2.290
-ss_cold    2.036
-ss_hot     1.777
-ff_cold    2.703
+tt         2.491
+ss_cold    2.197
+ss_hot     1.919
+ff_cold    2.858
 =========  =========
 
 Every corner is above the 1.6 required, but signoff judges the row core_loop_gain on the schematic
-only, because the bench also holds the tail mirror, which has no layout yet. The row stays open in
-``signoff/pending`` until the tail mirror is drawn.
+only, because the bench also holds the level loop, which has no layout yet. The row stays open in
+``signoff/pending`` until the level loop is drawn. With the schematic tail mirror in its place
+(``signoff sim``), the loop gain agrees to the fourth digit at every corner, because the tail mirror's
+nodes carry no odd-mode signal.
 
 Kit deck and wide metal
 -----------------------
@@ -257,24 +259,29 @@ Tail layout
 The tail mirror (``bakline_tail``) is drawn by ``layout/bakline_tail.py`` in the same way as the core and
 the bank. It draws exactly the schematic ``design/bakline_tail.sp``. The script takes its layers, ports,
 PCell placement and via stacks from ``layout/kit.py``, a small module of drawing helpers that later
-scripts can share. The block is 60.8 um wide and 52.6 um tall.
+scripts can share. The block is 55.2 um wide and 53.0 um tall.
 
 .. image:: bakline_tail.png
 
 Placement
 ---------
 
-The tail device and the tail diode share one array of four rows, in which every slot is a 3-finger
-segment of 2 um fingers, so that XMTAIL and XMTD have the same share of end fingers and the ratio of 10
-is set by the count of segments alone. From the left end to the centre, a row holds a dummy, five
-XMTAIL segments, one XMTD segment and five more XMTAIL segments. The right half is the mirror image of
-the left, so each row holds 20 XMTAIL and 2 XMTD segments and both devices have their centroid at the
-centre of the array. The centre slot of the second row holds the replica XMREP, and the other rows
-have a dummy there. Every dummy has its gate, source and drain on vss.
+The tail device and the tail diode share one array of two rows, in which every slot is a 2-finger
+segment of 6 um fingers with its drain between two sources. Every finger of XMTAIL and XMTD then has
+the same surroundings, and the ratio of 10 is set by the count of segments alone. From the left end to
+the centre, a row holds a dummy, five XMTAIL segments, one XMTD segment and five more XMTAIL segments.
+The right half is the mirror image of the left, so each row holds 20 XMTAIL and 2 XMTD segments and
+both devices have their centroid at the centre of the array. XMTAIL has 80 fingers and XMTD 8. The
+centre slot of the lower row holds the replica XMREP, and the upper row has a dummy there. Every dummy
+has its gate, source and drain on vss.
 
-The rows face gates down, up, down and up from the bottom, so that the first and second rows share a
-vss rail, the second and third a ctrl bus, and the third and fourth another vss rail. A ptap1 bar lies
-under each rail.
+The fingers are wide because Magic's extraction gives every finger a device of its own, and device
+evaluation sets the run time of the macro's transients. The extracted tail mirror holds 142 devices
+(106 NMOS, 33 PMOS and 3 resistors), against 324 when the array was drawn in 2 um fingers.
+
+The lower row faces its gates up and the upper row faces them down, so that both rows reach one ctrl
+bus between them and each row has a vss rail of its own, under the array and over it. A ptap1 bar
+lies under each rail.
 
 The PMOS mirror is one row of 2-finger segments of 12 um fingers at l = 1 um. From the left end to the
 centre, it holds a dummy, two XMPT segments, one XMPD segment and two more XMPT segments. The single
@@ -287,7 +294,8 @@ Between the array and the PMOS row, a row of small NMOS devices holds XRPIN, the
 and XMNP as 1-finger segments placed dummy, A, B, B, A, dummy, then the cascode XMTC, XMEN, XMIN and
 XRREP. The 20 um XRSUP lies above XRREP, shifted 0.6 um to the right so that the heads of the two
 resistors drop to the channel on separate lines. A ptap1 bar runs over this row, and a channel of twelve
-Metal3 tracks runs under it.
+Metal3 tracks runs under it. The row is longer than the array, so XRSUP reaches 3.6 um past the right
+end of the ptap1 bar.
 
 Routing
 -------
@@ -295,15 +303,14 @@ Routing
 ============  ==============  ============================================================
 Net           Layer           Route
 ============  ==============  ============================================================
-tail          Metal3, Metal4  1.0 um bus over each row's drains, four 2 um trunks up to a
-                              3 um bar above the array
-vss           Metal1          2 um rails between the rows, 2.5 um posts at both ends of the
-                              array, tie bar over the small NMOS row, channel track
-ctrl          Metal2          0.8 um buses under the first row and over the fourth, a 1.6 um
-                              bus between the second and third, joined at both ends, and a
-                              riser to the channel
-tail_diode    Metal4          one 1.4 um column over each column of XMTD segments, down to
-                              the channel
+tail          Metal3, Metal4  1.2 um bus over each row's drains with two cuts on each drain,
+                              four 2 um trunks up to a 3 um bar above the array
+vss           Metal1          2 um rails under and over the array, 2.5 um posts at both ends
+                              of the array, tie bar over the small NMOS row, channel track
+ctrl          Metal2, Metal4  1.6 um bus between the rows, a 1.5 um post down the left end,
+                              and a Metal4 riser from its foot to the channel
+tail_diode    Metal4          one 1 um column over each column of XMTD segments, down to the
+                              channel
 ngate, reps   Metal4          from the replica's drain and source down to the channel
 feed, pbias   Metal2          drain buses across the PMOS row, Metal4 risers to the channel
 ngate (PMOS)  Metal2          drain bus of XMPM, Metal4 riser 1 um right of the pbias riser
@@ -311,8 +318,9 @@ other nets    Metal3          channel tracks, reached by Metal2 drops from the s
 ============  ==============  ============================================================
 
 The pbias riser starts on the PMOS gate bus and lands on the drain bus of XMPD on its way up, which
-closes the diode. The tail node carries up to 4 mA, so each row bus and each trunk carries about
-1 mA at most. The vss rails and posts return the same current and are 2 um to 2.5 um wide.
+closes the diode. The tail node carries up to 4 mA, so each row bus collects 2 mA and each trunk
+carries about 1 mA. Each drain passes about 0.1 mA through its two cuts. Each vss rail returns 2 mA,
+half of it to each post, and the rails and posts are 2 um to 2.5 um wide.
 
 Ports
 -----
@@ -322,7 +330,7 @@ Port                     Layer   Place
 =======================  ======  ===========================================
 tail                     Metal4  centre of the bar above the array
 vss                      Metal1  left post, at the lower rail
-ctrl                     Metal2  left post of the ctrl buses
+ctrl                     Metal2  left post of the ctrl bus
 vdd                      Metal1  left end of the ntap1 bar over the PMOS row
 iref, nbias, en, ngate   Metal3  left ends of their channel tracks
 =======================  ======  ===========================================
@@ -331,23 +339,25 @@ Results
 -------
 
 These figures are from the run of ``signoff run signoff/bakline_tail.toml`` on the committed script
-(build/signoff/bakline_tail, signoff 1.6c). The wiring figures come from the extracted layout.
+(build/signoff/bakline_tail, signoff 1.6c). The device count and the wiring figures come from the
+extracted layout.
 
 =====================================  ===================================================
 Check                                  Result
 =====================================  ===================================================
 DRC (kit deck)                         pass, no violation
 LVS                                    pass, 16 devices and 8 ports match
-``layout/rules.py``                    pass (LU.b farthest N+ 3.40 um from a tie)
-Extracted wiring, whole cell           300.0 fF
-Extracted wiring on ctrl               95.3 fF
-Extracted wiring on tail               107.1 fF
-Extracted wiring on ngate              12.5 fF
+``layout/rules.py``                    pass (LU.b farthest N+ 7.25 um from a tie)
+Extracted devices                      142 (106 NMOS, 33 PMOS, 3 resistors)
+Extracted wiring, whole cell           231.2 fF
+Extracted wiring on ctrl               48.2 fF
+Extracted wiring on tail               75.6 fF
+Extracted wiring on ngate              12.7 fF
 Extracted wiring on nbias              10.9 fF
 =====================================  ===================================================
 
 The wiring on a net is the sum of every extracted capacitor on it, coupling included. Most of the wiring
-on tail lies between its row buses and the vss rails and source strips (83 fF). The ctrl figure is
+on tail lies between its row buses and the vss rails and source strips (66.5 fF). The ctrl figure is
 above the 30 fF that ``tb/tail_mirror.sp`` assumes for the route to the level loop, though it is small
 against the gate of XMTAIL.
 
@@ -361,14 +371,36 @@ is 10%.
 =========  ================  =========
 Corner     Extracted layout  Schematic
 =========  ================  =========
-tt         0.3899%           0.3900%
-ss_cold    1.158%            1.158%
-ss_hot     0.3905%           0.3905%
-ff_cold    0.5746%           0.5747%
+tt         0.08143%          0.08148%
+ss_cold    1.433%            1.433%
+ss_hot     0.8640%           0.8640%
+ff_cold    0.2727%           0.2728%
 =========  ================  =========
 
 The two agree to the third digit, because the extraction holds no wire resistance and the bench
-takes an operating point.
+takes an operating point. The schematic figures moved with the finger count alone (0.39% to 1.16%
+with 240 and 24 fingers), because the kit's model derives the finger width and the diffusion
+geometry of a device from ng.
+
+Every row of ``signoff/bakline.toml`` simulates the extracted tail mirror. The figures below come from
+``signoff sim signoff/bakline.toml osc --corner tt --samples 0``, run once with the schematic tail
+mirror, once with the extraction of the 2 um fingers and once with the extraction of the 6 um fingers.
+The core and the bank are extracted in all three. The times are the CPU time of the whole command,
+taken while other simulations shared the machine, so they compare only roughly.
+
+==========================  ================  =================  =================
+Figure                      Schematic tail    2 um fingers       6 um fingers
+==========================  ================  =================  =================
+freq_ghz                    5.2267            5.2264             5.2264
+amplitude_v                 0.5016            0.5025             0.5064
+pout_dbm                    -14.47            -14.45             -14.39
+startup_ns                  2.574             2.895              2.754
+power_mw                    7.432             7.428              7.443
+CPU time                    213 s             371 s              286 s
+==========================  ================  =================  =================
+
+With the 6 um fingers, start-up takes 0.18 ns longer than with the schematic tail mirror and the
+amplitude is 1% higher, while the frequency and the power move by less than 0.2%.
 
 You draw the tail mirror with ``make gds``, check it with ``make rules`` and picture it with
 ``make plot``.

@@ -17,12 +17,13 @@ GAP = 0.5
 DUMMY_WIDTH = 0.81
 
 # Local heights of a tail row, from the bottom of the active area, gate side up
-GATE_BAR = (2.18, 2.48)
-GATE_BUS = (2.20, 2.46)
+FINGER = 6.0
+GATE_BAR = (FINGER + 0.18, FINGER + 0.48)
+GATE_BUS = (FINGER + 0.20, FINGER + 0.46)
 SOURCE_END = -0.55
-TAIL_BUS = (0.1, 1.1)
-TAIL_VIA = 0.6
-DIODE_VIA = 1.6
+TAIL_BUS = (0.2, 1.4)
+TAIL_VIA = 0.8
+DIODE_VIA = 2.4
 REPLICA_DRAIN = 0.4
 REPLICA_SOURCE = 1.3
 
@@ -50,8 +51,8 @@ def gate_bar(fingers, trans, bottom=GATE_BAR[0]):
     shape("Metal1", 0.07, bottom + 0.02, 0.74 + PITCH * (fingers - 1), bottom + 0.28, trans)
 
 
-# Tail rows of 3-finger segments of XMTAIL and XMTD, a dummy at each end and one in the centre
-SEGMENT = 3
+# Tail rows of 2-finger segments of XMTAIL and XMTD, a dummy at each end and one in the centre
+SEGMENT = 2
 HALF = ["dummy"] + ["tail"] * 5 + ["diode"] + ["tail"] * 5
 TRUNK_SLOTS = (2, 9)
 
@@ -59,7 +60,7 @@ TRUNK_SLOTS = (2, 9)
 def segment(kind, trans):
     """One slot of a tail row: sources down to the vss rail, drains up to their net, gate to ctrl."""
     if kind == "dummy":
-        place("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}, trans)
+        place("nmos", {"w": f"{FINGER:g}u", "l": "0.13u", "ng": "1"}, trans)
         gate_bar(1, trans)
         for k in (0, 1):
             x1, x2 = strip(k)
@@ -76,16 +77,16 @@ def segment(kind, trans):
         via(1, 4, centre(0), REPLICA_SOURCE, trans)
         return
 
-    place("nmos", {"w": f"{2 * SEGMENT}u", "l": "0.13u", "ng": str(SEGMENT)}, trans)
+    place("nmos", {"w": f"{FINGER * SEGMENT:g}u", "l": "0.13u", "ng": str(SEGMENT)}, trans)
     gate_bar(SEGMENT, trans)
     via(1, 2, 0.405 + PITCH * (SEGMENT // 2), sum(GATE_BUS) / 2, trans)
     for k in range(0, SEGMENT + 1, 2):
         shape("Metal1", strip(k)[0], SOURCE_END, strip(k)[1], 0.0, trans)
     for k in range(1, SEGMENT + 1, 2):
         if kind == "tail":
-            via(1, 3, centre(k), TAIL_VIA, trans)
+            via(1, 3, centre(k), TAIL_VIA, trans, rows=2)
         else:
-            via(1, 4, centre(k), DIODE_VIA, trans)
+            via(1, 4, centre(k), DIODE_VIA, trans, rows=2)
 
 
 def slots(middle):
@@ -124,15 +125,20 @@ def row(y, flip, middle):
     return placed, local
 
 
-# Stack the rows gates down, up, down, up, so that they share their vss rails and ctrl buses
-ROWS = [(2.0, True, "dummy"), (5.0, False, "replica"), (11.0, True, "dummy"), (14.0, False, "dummy")]
-RAILS = [(2.5, 4.5), (11.5, 13.5)]
-CTRL_BUSES = [(-1.0, -0.2), (7.2, 8.8), (16.2, 17.0)]
+# Face the two rows' gates onto one ctrl bus, with a vss rail under each row's sources
+ROWS = [(1.0, False, "replica"), (15.0, True, "dummy")]
+RAILS = [(-1.5, 0.5), (15.5, 17.5)]
+CTRL_BUS = (7.2, 8.8)
 rows = [row(y, flip, middle) for y, flip, middle in ROWS]
 placed = rows[0][0]
 array_left, array_right = placed[0][1], placed[-1][2]
 OUTER_LEFT, OUTER_RIGHT = array_left - 3.0, array_right + 3.0
 print(f"placed the tail array, {len(ROWS)} rows of {len(placed)} slots, {array_right - array_left:.2f} um wide")
+
+
+def local_span(low, high, flip, y):
+    return (y - high, y - low) if flip else (y + low, y + high)
+
 
 # Lay the vss rails over ptap1 bars and join them by posts at both ends
 for y1, y2 in RAILS:
@@ -144,44 +150,44 @@ for x1, x2 in ((OUTER_LEFT, array_left - 0.5), (array_right + 0.5, OUTER_RIGHT))
     shape("Metal1", x1, TIE_Y[0], x2, RAILS[-1][1])
 port("Metal1", "vss", OUTER_LEFT, RAILS[0][0], array_left - 0.5, RAILS[0][1])
 
-# Join the gate buses by ctrl buses on Metal2
-for y1, y2 in CTRL_BUSES:
-    shape("Metal2", OUTER_LEFT + 0.6, y1, OUTER_RIGHT - 0.6, y2)
-for x1, x2 in ((OUTER_LEFT + 0.6, array_left - 0.9), (array_right + 0.9, OUTER_RIGHT - 0.6)):
-    shape("Metal2", x1, CTRL_BUSES[0][0], x2, CTRL_BUSES[-1][1])
-port("Metal2", "ctrl", OUTER_LEFT + 0.6, CTRL_BUSES[1][0], array_left - 0.9, CTRL_BUSES[1][1])
+# Join the gate buses on Metal2, and take ctrl down a post at the left end
+CTRL_POST = (OUTER_LEFT + 0.6, array_left - 0.9)
+CTRL_RISER = (sum(CTRL_POST) / 2, -2.3)
+shape("Metal2", OUTER_LEFT + 0.6, CTRL_BUS[0], OUTER_RIGHT - 0.6, CTRL_BUS[1])
+shape("Metal2", CTRL_POST[0], CTRL_RISER[1] - 0.3, CTRL_POST[1], CTRL_BUS[1])
+port("Metal2", "ctrl", CTRL_POST[0], CTRL_BUS[0], CTRL_POST[1], CTRL_BUS[1])
+via(2, 4, *CTRL_RISER)
+pins.append(("ctrl", *CTRL_RISER, "Metal4", 0.2))
 
-# Raise the tail trunks from every row bus to the bar above the array
+# Raise the tail trunks from both row buses to the bar above the array
 TRUNK = 2.0
-BAR = (17.6, 20.6)
+BAR = (18.0, 21.0)
+trunk_bottom = min(local_span(*TAIL_BUS, flip, y)[0] for y, flip, _ in ROWS)
 trunks = []
 for index in TRUNK_SLOTS:
     for side in (placed[index], placed[-1 - index]):
         trunks.append((side[1] + side[2]) / 2)
 for x in trunks:
-    shape("Metal4", x - TRUNK / 2, rows[0][1].disp.y - TAIL_BUS[1], x + TRUNK / 2, BAR[0])
+    shape("Metal4", x - TRUNK / 2, trunk_bottom, x + TRUNK / 2, BAR[0])
     for _, local in rows:
         via(3, 4, x, sum(TAIL_BUS) / 2, local, columns=3, rows=2)
 shape("Metal4", min(trunks) - TRUNK / 2, BAR[0], max(trunks) + TRUNK / 2, BAR[1])
 port("Metal4", "tail", -2.0, BAR[0], 2.0, BAR[1])
 
-# Find the diode columns over the XMTD drains
+# Find the diode columns over the XMTD drains, up to the highest diode via
+DIODE_COLUMN = 1.0
 diode_columns = []
 for kind, left, right, mirrored in placed:
     if kind == "diode":
-        low, high = (right - 1.88, right - 0.46) if mirrored else (left + 0.46, left + 1.88)
-        diode_columns.append((low, high))
+        x = right - centre(1) if mirrored else left + centre(1)
+        diode_columns.append((x - DIODE_COLUMN / 2, x + DIODE_COLUMN / 2))
+diode_top = max(y - DIODE_VIA if flip else y + DIODE_VIA for y, flip, _ in ROWS)
 
 # Take the replica's drain and source down to the channel
-replica_left = rows[1][0][len(HALF)][1]
-replica_base = ROWS[1][0]
+replica_left = rows[0][0][len(HALF)][1]
+replica_base = ROWS[0][0]
 pins.append(("ngate", replica_left + centre(1), replica_base + REPLICA_DRAIN, "Metal4", 0.2))
 pins.append(("reps", replica_left + centre(0), replica_base + REPLICA_SOURCE, "Metal4", 0.2))
-
-# Take ctrl down from the lowest bus
-CTRL_RISER = (placed[3][1] + placed[3][2]) / 2
-via(2, 4, CTRL_RISER, sum(CTRL_BUSES[0]) / 2)
-pins.append(("ctrl", CTRL_RISER, sum(CTRL_BUSES[0]) / 2, "Metal4", 0.2))
 
 # Tie the substrate above the small NMOS row, and take vss down from there
 place("ptap1", {"w": f"{OUTER_RIGHT - OUTER_LEFT - 0.2:.2f}u", "l": "0.5u"},
@@ -202,8 +208,8 @@ CHANNEL_BOTTOM = CHANNEL_TOP - 0.6 - TRACK_PITCH * (len(CHANNEL_NETS) - 1)
 PMOS_TOP = CHANNEL_BOTTOM - 2.0
 
 for low, high in diode_columns:
-    shape("Metal4", low, CHANNEL_Y["tail_diode"] - 0.3, high, ROWS[-1][0] + DIODE_VIA + 0.2)
-    pins.append(("tail_diode", (low + high) / 2, ROWS[-1][0] + DIODE_VIA, "Metal4", high - low))
+    shape("Metal4", low, CHANNEL_Y["tail_diode"] - 0.3, high, diode_top + 0.5)
+    pins.append(("tail_diode", (low + high) / 2, diode_top, "Metal4", high - low))
 
 
 def mos(kind, w, l, ng, x, nets, flip=False):

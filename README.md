@@ -39,8 +39,9 @@ clone (deterministic: fixed mismatch seeds and a seeded start-up kick). The core
 drawn too, but it was still schematic in these rows when the table was taken. The rows now simulate
 the extracted bank as well, with its switch in 2 um fingers and its fixed MIM retuned
 (`doc/failures.rst`). osc at tt then gives 5.1993 GHz, -14.2 dBm and 2.74 ns (`signoff sim`, not
-a `.ci/run`), and the other rows have not been rerun with it. The tail mirror, the amplitude
-loop and the buffers are schematic, with estimated wire loads on the routes between blocks.
+a `.ci/run`), and the other rows have not been rerun with it. The rows now simulate the extracted
+tail mirror too, and osc at tt then gives 5.2264 GHz, -14.4 dBm and 2.75 ns (`signoff sim`). The
+amplitude loop and the buffers are schematic, with estimated wire loads on the routes between blocks.
 Corners: tt (27 C, 1.2 V), ss_cold (-20 C, 1.08 V, wcs passives), ss_hot (85 C, 1.08 V, wcs
 passives) and ff_cold (-20 C, 1.32 V, bcs passives). Mismatch rows use six fixed-seed samples at
 ss_cold and ss_hot.
@@ -67,9 +68,9 @@ The drawn blocks have their own configurations:
 
 | Configuration | DRC | LVS | Row | Figure | Status |
 |---|---|---|---|---|---|
-| bakline_core | pass | match | core_loop_gain, at least 1.6 | 2.24 tt, 2.05 ss_cold, 1.76 ss_hot, 2.55 ff_cold on the extracted core | open: the bench's tail and loop are not drawn |
+| bakline_core | pass | match | core_loop_gain, at least 1.6 | 2.49 tt, 2.20 ss_cold, 1.92 ss_hot, 2.86 ff_cold on the extracted core and tail mirror | open: the bench's level loop is not drawn |
 | bakline_bank | pass | match | bank_weighting, at most 3% | 2.55 tt, 2.45 ss_cold, 2.47 ss_hot, 2.66 ff_cold on the extracted bank | open: the bench's line_q5 is never drawn |
-| bakline_tail | pass | match | tail_mirror_error, at most 10% | 60.5% to 72.8% on the schematic | missed |
+| bakline_tail | pass | match | tail_mirror_error, at most 10% | 0.08% tt, 1.43% ss_cold, 0.86% ss_hot, 0.27% ff_cold on the extracted tail mirror | open: the bench's level loop is not drawn |
 
 Open rows and parts that are not built yet are listed in `signoff/pending` with their reasons; CI
 prints that list. The design notes are in `doc/design.rst`, the band bank in `doc/bank.rst`, the
