@@ -19,18 +19,20 @@ core               bakline_core         PMOS pair 56 um, cross-coupled at DC; NM
                                         through 5 kohm rppd; all at L = 0.13 um
 tail mirror        bakline_tail         100 uA diode reference, 400 uA tail diode on ctrl with a
                                         cascode from ngate, 480 um / 0.13 um tail device (4.0 mA
-                                        full), enable switch on ctrl, PMOS copies of the reference,
-                                        ngate replica (one core NMOS scaled to 100 uA over a 2.0 kohm
-                                        rppd)
+                                        full), feed switch and enable switch on ctrl, PMOS copies of
+                                        the reference at L = 1 um, ngate replica (one core NMOS
+                                        scaled to 80 uA over a 2.7 kohm rppd, part of its current
+                                        from vdd)
 amplitude loop     bakline_level        degenerated detector pair on gp and gn against a reference
-                                        pair at their common mode, error current mirrored 32 times
-                                        as a steal from ctrl, steal limit from nbias
-band bank          bakline_bank         432 fF fixed MIM and branches of 1, 2 and 4 tracking units on
+                                        pair at their common mode, error current offset by 7 uA and
+                                        mirrored 32 times as a steal from ctrl, 500 fF on the error
+                                        node, steal bound from a low-V_GS diode
+band bank          bakline_bank         443 fF fixed MIM and branches of 1, 2 and 4 tracking units on
                                         each node, each a 107 fF MIM, a switch and a MOS capacitor,
                                         and the bank's own level reference (see ``doc/bank.rst``)
 buffer (two)       bakline_buffer       96 fF input MIM, 20 kohm rppd gate bias to vdd, 40 um NMOS
-                                        follower, 2 mA sink on nbias behind its enable switch, 1.9 pF
-                                        output MIM
+                                        follower, 2 mA sink (L = 1 um) on nbias behind its enable
+                                        switch, 1.9 pF output MIM
 top level          bakline              the six blocks and estimated wire loads (20 fF on each tank
                                         node, 3 fF on gp and gn, 30 fF on tail, nbias, ngate and
                                         ctrl, 50 fF on each output)
@@ -63,30 +65,41 @@ drain common mode at vdd - V_SGp. The NMOS gates are coupled through MIM and hel
 replica of one core NMOS at the same current density sets 0.20 V above the tail node's target. The
 reference current flows while en is low, so nbias and ngate are already charged when en rises.
 
-The enable switch of the tail holds ctrl, the tail device's gate, at vss while en is low. It takes
-no part of the tail's headroom, and ctrl recharges from its 400 uA diode current within about 1 ns
-after en rises. A cascode gated from ngate holds the tail diode's drain near the tail node's level,
-so that the short-channel diode and tail device see similar V_DS. The buffer sinks keep their switches in series with their drains, because a switch in the
-source couples the en edge into nbias through the large gate-source capacitance of the mirror.
+While en is low, the enable switch of the tail holds ctrl, the tail device's gate, at vss and a
+PMOS switch opens the 400 uA diode feed. Neither takes part in the tail's headroom, and ctrl
+recharges from the feed within about 1 ns after en rises. A cascode gated from ngate holds the tail
+diode's drain near the tail node's level, so that the short-channel diode and tail device see
+similar V_DS. The reference copy and the PMOS mirrors are 1 um long, because their V_DS moves from
+0.4 V to 0.8 V over the supply range and 0.3 um devices let the feed drift by -14% to +9%.
+
+The replica that sets ngate takes 50 uA from the PMOS mirror and 30 uA to 50 uA from vdd through
+a 10 kohm rppd. ngate then rises by about 75 mV from 1.08 V to 1.32 V, which cancels part of the
+pushing. Scratch ``push`` runs at ss_cold gave 145 MHz/V with the replica fed from the mirror alone
+and 120 MHz/V with the path from vdd. The buffer sinks
+keep their switches in series with their drains, because a switch in the source couples the en
+edge into nbias through the large gate-source capacitance of the mirror.
 
 Amplitude loop
 --------------
 
-The loop holds the tank near 0.40 V differential peak by stealing current from the tail diode in
-proportion to the amplitude. Two NMOS devices on gp and gn share a source and rectify the gate
-swing, against a matched pair at the gates' common mode (taken through two 20 kohm rppd). Each
-branch has a 1 kohm rppd in its source leg to one 100 uA sink from nbias, so the detector's gain
-varies little over the corners. PMOS and NMOS mirrors take the difference of the branch currents
-into a small error diode, which is mirrored 32 times into the steal device on ctrl. A device on
-nbias in series with the steal bounds it near 600 uA. That bound lies above the diode's feed (354 uA
-at ss_hot, 478 uA at ff_cold), so a long overshoot can still starve the tail. While en is low the
-error diode is held off, but mirror offsets leave 71 uA to 105 uA of steal at zero amplitude within
-about 3 ns of en, so start-up begins with about three quarters of the full tail.
+The loop holds the tank near 0.40 V to 0.55 V differential peak by stealing current from the tail
+diode in proportion to the amplitude. Two NMOS devices on gp and gn share a source and rectify the
+gate swing, against a matched pair at the gates' common mode (taken through two 20 kohm rppd).
+Each branch has a 500 ohm rppd in its source leg to one 100 uA sink from nbias, so the detector's
+gain varies little over the corners. PMOS and NMOS mirrors take the difference of the branch
+currents into a small error diode, which is mirrored 32 times into the steal device on ctrl.
+
+The NMOS mirror takes 1.15 times the reference branch's current out of the error node, so no steal
+flows until the detector's difference exceeds about 7 uA. This offset is larger than the
+systematic offset of the mirrors, so the tail starts at its full 4.0 mA, and it sets the lower end
+of the held amplitude. A 500 fF MIM on the error node is the loop's dominant pole. The steal device
+sits on a wide bound device whose gate is a diode fed with 25 uA, so the bound (about 500 uA)
+drops only 50 mV at the 270 uA that ff_cold needs.
 
 The loop is proportional. It has no integrator, because each integrating loop that was tried either
 settled too slowly at ss or rang at ff_cold (``doc/failures.rst``). The held amplitude therefore
-rises with the steal that each corner and code needs: about 0.36 V at ss_hot and 0.54 V at ff_cold
-at code 4, and it spreads by more than the ±10% of the budget over codes 0 to 7 at ss_hot.
+rises with the steal that each corner and code needs, from about 0.42 V at ss_hot to 0.55 V at
+ff_cold at code 4, and it spreads by more than the ±10% of the budget over codes 0 to 7.
 
 Design benches
 --------------

@@ -49,7 +49,7 @@ Rloadp outp 0 50
 Rloadn outn 0 50
 
 * copy of the tail device, biased from the run's averages for its V_DS,sat
-Xvdsat vdsat_d vdsat_g 0 0 sg13_lv_nmos w=480u l=0.13u ng=240
+Xvdsat vdsat_d vdsat_g 0 0 sg13_lv_nmos w=480u l=0.13u ng=80
 Vvdsat_d vdsat_d 0 0
 Vvdsat_g vdsat_g 0 0
 
