@@ -26,7 +26,7 @@ XMSD err err vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; error diode, short 
 XCERR err vss cap_cmim w=18u l=18u                        ; 500 fF, the dominant pole of the loop
 
 * proportional steal from the tail diode
-XMST ctrl err steal_s vss sg13_lv_nmos w=64u l=0.13u ng=32  ; 32 times the error current; 40 times rings at ss, -20 C, 1.32 V and 48 times at ff_cold
+XMST ctrl err steal_s vss sg13_lv_nmos w=64u l=0.13u ng=32  ; 32 times the error current
 XMSL steal_s bound_n vss vss sg13_lv_nmos w=80u l=0.3u ng=40  ; 20 times XMBD, about 500 uA; only 50 mV at the 270 uA that ff_cold needs, where a long device at nbias held the amplitude at 0.92 V
 
 * low-V_GS bias for the steal bound
