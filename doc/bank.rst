@@ -157,7 +157,7 @@ Sizes
 ==================  ================================================  ====================
 Device              Size                                              Count per node
 ==================  ================================================  ====================
-fixed MIM           cap_cmim w=20u l=14.4u (432 fF at tt)             1
+fixed MIM           cap_cmim w=20u l=14.75u (443 fF at tt)            1
 unit MIM            cap_cmim w=8.38u l=8.38u (106.7 fF at tt)         7
 unit switch         sg13_lv_nmos w=20u l=0.13u ng=10                  7
 unit MOS capacitor  sg13_lv_nmos w=30.2u l=0.3u ng=7                  7
@@ -168,8 +168,9 @@ level reference     see ``design/bakline_bank.sp``                    1 (shared)
 ==================  ================================================  ====================
 
 The fixed MIM is retuned with its l, at 30 fF per um, so that code 4 sits at 5.20 GHz in ``osc``
-at tt with the extracted core and bank and the amplitude loop (5.1993 GHz). The schematic bank holds
-no plate wiring and gives 5.308 GHz in the same run. Every unit MIM, switch and MOS capacitor is its
+at tt with the extracted core and bank and the amplitude loop. With the revised loop it went from
+l=14.4u to l=14.75u, and ``osc`` at tt gives 5.2009 GHz (``signoff sim``, schematic tail). The
+schematic bank holds no plate wiring and runs about 2% high. Every unit MIM, switch and MOS capacitor is its
 own instance, so each gets its own mismatch draw. The switch has an even finger count, so its
 drains, on the plate, are the inner diffusions. Its fingers are 2 um wide, because Magic extracts
 each finger as a device and 1 um fingers made the macro's transients 3.4 times slower than on the

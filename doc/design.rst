@@ -105,65 +105,61 @@ Design benches
 --------------
 
 These benches carry no row. ``make design-benches`` runs them. The figures below come from
-``signoff sim`` runs of the named bench on the schematic.
+``signoff sim`` runs of the named bench at the four corners, once with the extracted core, tail
+mirror and bank as in the sign-off rows and once with ``--schematic``. The level loop and the
+buffers are schematic in both.
 
-The two tables below were taken with the first, integrating loop and its 200 uA tail diode, on the
-schematic core, before the core was drawn. The present loop and tail have not been run through
-these benches at every corner yet (``signoff/pending``).
+Loop gain of the whole macro (``core_ac``, one .ac point at 5.2 GHz at code 4, and code 0 at its own
+resonance), extracted and schematic:
 
-Core loop gain at full tail (``core_gain`` of ``signoff/bakline_core.toml``, core with its tail and
-level blocks, one .ac point at 5.2 GHz) and in the whole macro (``core_ac``, code 4 at 5.2 GHz and
-code 0 at its own resonance):
+===============================  ==============  ==============  ==============  ==============
+Figure                           tt              ss_cold         ss_hot          ff_cold
+===============================  ==============  ==============  ==============  ==============
+node capacitance, code 4, fF     1001 / 949      1063 / 1009     1061 / 1004     941 / 896
+core's own capacitance, fF       246 / 237       251 / 242       248 / 237       245 / 239
+core's share of the node         24.6% / 25.0%   23.6% / 24.0%   23.4% / 23.6%   26.0% / 26.7%
+loop gain, code 4                2.43 / 2.50     2.12 / 2.17     1.83 / 1.88     2.81 / 2.89
+loop gain, code 0                2.00 / 2.13     1.63 / 1.74     1.39 / 1.50     2.47 / 2.61
+code 0 resonance, GHz            4.748 / 4.839   4.612 / 4.706   4.613 / 4.716   4.895 / 4.974
+===============================  ==============  ==============  ==============  ==============
 
-===============================  =======  =======  =======  =======
-Figure                           tt       ss_cold  ss_hot   ff_cold
-===============================  =======  =======  =======  =======
-core_gain loop gain              2.11     1.89     1.67     2.48
-core_ac loop gain, code 4                 1.79     1.55
-core_ac loop gain, code 0                 1.36     1.17
-core_ac code 0 resonance, GHz             4.589    4.599
-===============================  =======  =======  =======  =======
+These are small-signal figures at the DC operating point, where the loop steals nothing, so the
+tail carries its full 4.0 mA and sits in triode (0.10 V at ss). The code-0 loop gain at ss_hot on
+the extraction, 1.39, is just under the 1.4 of design review R17. The bench prints the core's own
+share of the node. It prints no MIM share, because the tracking unit's step is a MIM in series with
+a MOS capacitor that is meant to follow the node's MOS part (``doc/bank.rst``).
 
-Tail headroom, currents and voltage limit in oscillation (``headroom``, last 10 ns of 40 ns runs).
-V_DS,sat is PSP's saturation voltage of a copy of the tail device biased at the run's average gate
-and drain voltages. The voltage limit is 2 (V_CM - V_tail). The ff_cold run printed no figure,
-because code 7 still rings by 3.4% at 40 ns.
+Tail headroom, currents and voltage limit in oscillation (``headroom``, last 10 ns of 40 ns runs),
+extracted and schematic. V_DS,sat is PSP's saturation voltage of a copy of the tail device biased at
+the run's average gate and drain voltages. The voltage limit is 2 (V_CM - V_tail).
 
-================================  =======  =======  =======
-Figure                            tt       ss_cold  ss_hot
-================================  =======  =======  =======
-tail current, mA                  1.24     1.36     1.72
-core supply current, mA           1.31     1.41     1.77
-sink current, each, mA            1.87     1.66     1.69
-peak load current, mA             1.05     0.98     1.00
-sink over peak load               1.77     1.70     1.70
-tail V_DS, V                      0.297    0.198    0.187
-tail V_DS,sat, V                  0.137    0.118    0.152
-tail V_DS - V_DS,sat, V           0.161    0.080    0.035
-ngate, V                          0.904    0.913    0.888
-vdd - ngate, V                    0.296    0.167    0.192
-amplitude, code 0, V              0.392    0.335    0.274
-amplitude, code 4, V              0.405    0.358    0.394
-amplitude, code 7, V              0.414    0.369    0.420
-voltage limit, code 0, V          0.710    0.463    0.478
-voltage limit, code 4, V          0.720    0.477    0.523
-voltage limit, code 7, V          0.727    0.484    0.539
-================================  =======  =======  =======
+================================  ==============  ==============  ==============  ==============
+Figure                            tt              ss_cold         ss_hot          ff_cold
+================================  ==============  ==============  ==============  ==============
+tail current, mA                  1.51 / 1.39     1.59 / 1.47     1.81 / 1.66     1.36 / 1.25
+core supply current, mA           1.57 / 1.46     1.64 / 1.52     1.86 / 1.71     1.45 / 1.34
+tail V_DS, V                      0.284 / 0.296   0.176 / 0.186   0.175 / 0.186   0.359 / 0.371
+tail V_DS,sat, V                  0.138 / 0.137   0.120 / 0.118   0.152 / 0.151   0.125 / 0.124
+tail V_DS - V_DS,sat, V           0.145 / 0.159   0.056 / 0.068   0.022 / 0.035   0.234 / 0.247
+ngate, V                          0.908           0.910           0.882           0.921
+vdd - ngate, V                    0.292           0.170           0.198           0.399
+sink current, each, mA            1.86 / 1.86     1.63 / 1.64     1.47 / 1.47     1.99 / 1.98
+peak load current, mA             1.30 / 1.30     1.09 / 1.12     0.95 / 0.99     1.42 / 1.40
+sink over peak load               1.43 / 1.42     1.49 / 1.46     1.54 / 1.49     1.40 / 1.42
+amplitude, code 0, V              0.441 / 0.443   0.358 / 0.371   0.325 / 0.349   0.483 / 0.475
+amplitude, code 4, V              0.504 / 0.505   0.428 / 0.439   0.421 / 0.440   0.534 / 0.526
+amplitude, code 7, V              0.564 / 0.565   0.495 / 0.508   0.507 / 0.525   0.582 / 0.574
+amplitude over voltage limit, 0   0.62 / 0.62     0.75 / 0.77     0.65 / 0.68     0.51 / 0.50
+amplitude over voltage limit, 4   0.68 / 0.68     0.83 / 0.85     0.77 / 0.80     0.56 / 0.55
+amplitude over voltage limit, 7   0.74 / 0.75     0.90 / 0.91     0.86 / 0.88     0.60 / 0.60
+================================  ==============  ==============  ==============  ==============
 
-The amplitude at code 0 at ss_hot is not held: the loop gain there is 1.17 at full tail, and the
-oscillation limits itself at 0.27 V with the tail near triode.
-
-Non-MIM share of the node at code 4 in the first circuit, from ``core_ac`` and ``bank_branch``:
-
-============================  =======  =======  =======
-Part, fF per node             tt       ss_cold  ff_cold
-============================  =======  =======  =======
-core                          235      238      237
-buffers and wire estimate     49       49       49
-switch residue (4-unit off)   19.5     20.2     18.7
-non-MIM total                 303      308      305
-share of the node             31%      29%      33%
-============================  =======  =======  =======
+The amplitude at code 4 is 0.472 V on average over the four corners on the extraction, and the
+corners lie from -10.8% (ss_hot) to +13.2% (ff_cold) of that mean, against the ±10% of the budget.
+Over codes 0 to 7 it spans 0.325 V to 0.582 V. The tail keeps 22 mV above V_DS,sat at ss_hot
+against the 50 mV of the plan, and ngate stays 0.17 V below vdd at ss_cold, the least the plan
+allows (``signoff/pending``). The enable toggle bench (``tb/enable.sp``) starts in 4.89 ns and,
+after en has been low for 8 ns, in 4.98 ns at ss_hot.
 
 The band bank's own figures are in ``doc/bank.rst``.
 

@@ -189,6 +189,13 @@ ss_cold, the most it may) gave 7 mV to 18 mV, a tail of 720 um in place of 480 u
 and halving the detector's degeneration gave 22 mV with 0.42 V held at code 4. A lower amplitude
 would give the margin back but costs output power at ss_hot.
 
+The revised loop also moved code 4 at tt from 5.199 GHz to 5.227 GHz (``osc``). The fixed MIM went
+from l=14.4u to l=14.75u, and code 4 is at 5.2009 GHz again.
+
+With the tail and bank both extracted, ``headroom`` (three 40 ns runs) did not finish within its
+10 minutes at any corner. Every transient bench of the macro now states its own time-out, about
+three times one run on a loaded machine.
+
 Band unit against the supply
 ----------------------------
 
