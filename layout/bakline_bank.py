@@ -59,7 +59,7 @@ def boxes(cell, name):
 # Unit array, drawn for the xp half at negative x and mirrored for xn
 PITCH = 11.4
 BRANCH = [2, 2, 1, 0, 1, 2, 2]
-MIM = 8.38
+MIM = 8.46
 MIM_X = -33.88
 SWITCH_X = -21.8
 SWITCH_SHIFT = 1.0
