@@ -158,7 +158,7 @@ Sizes
 Device              Size                                              Count per node
 ==================  ================================================  ====================
 fixed MIM           cap_cmim w=20u l=14.75u (443 fF at tt)            1
-unit MIM            cap_cmim w=8.38u l=8.38u (106.7 fF at tt)         7
+unit MIM            cap_cmim w=8.46u l=8.46u (108.7 fF at tt)         7
 unit switch         sg13_lv_nmos w=20u l=0.13u ng=10                  7
 unit MOS capacitor  sg13_lv_nmos w=30.2u l=0.3u ng=7                  7
 switch gate         rhigh w=0.5u l=40u (about 110 kohm)               3
@@ -176,7 +176,14 @@ drains, on the plate, are the inner diffusions. Its fingers are 2 um wide, becau
 each finger as a device and 1 um fingers made the macro's transients 3.4 times slower than on the
 schematic (``doc/failures.rst``).
 
-The tables below were taken with a fixed MIM of l=15.9u and a switch of twenty 1 um fingers. With
+The unit MIM was 8.38 um square until the crossings with bcs passives (ff_hot_low, ss_bcs_cold,
+ss_bcs_hot) gave band_above of 7.99% to 8.01% on the extracted bank. At 8.46 um, band_above at
+ff_hot_low is 8.10% and band_step at ss_cold_high 2.92% (``make crossings`` band, those two
+crossings), and ``bank_steps`` on the extracted bank gives a weight error of 2.50% at tt, 2.40% at
+ss_cold, 2.42% at ss_hot and 2.60% at ff_cold.
+
+The tables below were taken with a fixed MIM of l=15.9u, a unit MIM of 8.38 um and a switch of
+twenty 1 um fingers. With
 ten 2 um fingers the schematic gives a 1-unit on-state Q of 15.46 at tt, 12.55 at ss_cold, 10.86 at
 ss_hot and 19.30 at ff_cold, a 1-unit residue of 0.075, 0.069, 0.070 and 0.081, and a unit step of
 54.06 fF, 56.76 fF, 56.53 fF and 51.07 fF (``bank_branch`` at the four corners).

@@ -28,7 +28,7 @@ amplitude loop     bakline_level        degenerated detector pair on gp and gn a
                                         mirrored 32 times as a steal from ctrl, 500 fF on the error
                                         node, steal bound from a low-V_GS diode
 band bank          bakline_bank         443 fF fixed MIM and branches of 1, 2 and 4 tracking units on
-                                        each node, each a 107 fF MIM, a switch and a MOS capacitor,
+                                        each node, each a 109 fF MIM, a switch and a MOS capacitor,
                                         and the bank's own level reference (see ``doc/bank.rst``)
 buffer (two)       bakline_buffer       96 fF input MIM, 20 kohm rppd gate bias to vdd, 40 um NMOS
                                         follower, 2 mA sink (L = 1 um) on nbias behind its enable
@@ -177,27 +177,28 @@ Crossings
 ss devices at -20 C and 1.32 V with wcs passives (ss_cold_high), ff devices at 85 C and 1.08 V with
 bcs passives (ff_hot_low), ss devices with bcs passives at -20 C and 85 C and 1.08 V (ss_bcs_cold,
 ss_bcs_hot), and ff devices with wcs passives at -20 C and 1.32 V (ff_wcs_cold). The figures below
-come from one run of each bench at the five crossings, with the loop at 32 times, the extracted
-core (and, in the block benches, the extracted bank) and the schematic tail:
+come from one run of each bench at the five crossings with the revised loop and the extracted core,
+tail mirror and bank. The osc figures were taken with the unit MIM at 8.38 um, before it grew to
+8.46 um, and the other rows after.
 
 ===================================  ============  ==========  ===========  ==========  ===========
 Figure                               ss_cold_high  ff_hot_low  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold
 ===================================  ============  ==========  ===========  ==========  ===========
-osc frequency at code 4, GHz         5.065         5.338       5.347        5.349       5.052
-osc amplitude, V                     0.494         0.531       0.421        0.435       0.562
-osc pout, dBm                        -13.9         -14.6       -16.2        -16.6       -12.7
-osc startup, ns                      2.71          2.66        3.16         3.55        2.22
-band_error, %                        0.03          0.20        0.38         0.42        0.21
-band_above, %                        8.61          8.24        8.27         8.22        8.65
-band_below, %                        8.99          8.74        8.70         8.68        9.05
-band_step, %                         2.925         2.785       2.808        2.786       2.935
-core_gain loop gain                  2.47          2.03        1.99         1.73        2.72
-bank_steps weight_error_pct          2.40          2.66        2.71         2.72        2.37
-tail_mirror error_pct                17.7          18.7        21.2         21.7        13.2
+osc frequency at code 4, GHz         5.072         5.341       5.340        5.341       5.065
+osc amplitude, V                     0.500         0.514       0.468        0.467       0.497
+osc pout, dBm                        -13.6         -15.6       -15.9        -17.0       -13.6
+osc startup, ns                      2.73          2.82        3.64         4.30        2.12
+band_error, %                        0.03          0.12        0.12         0.11        0.12
+band_above, %                        8.64          8.10        8.11         8.11        8.60
+band_below, %                        9.06          8.63        8.60         8.63        9.03
+band_step, %                         2.919         2.727       2.735        2.732       2.906
+core_gain loop gain                  2.70          2.25        2.16         1.88        2.95
+bank_steps weight_error_pct          2.41          2.61        2.66         2.68        2.32
+tail_mirror error_pct                2.45          0.11        4.13         3.59        1.59
 ===================================  ============  ==========  ===========  ==========  ===========
 
-Every row that the corners hold also holds at the crossings, with band_above at 8.22% and band_step at
-2.935% as the closest. The tail mirror misses its 10% there as it does at the corners, for the reason
-given in ``signoff/pending``. The core_gain figures were run with the loop at 40 times. Its
-bench holds the level loop, whose steal at zero amplitude (design review R31) depends on that ratio,
-so they can differ slightly from the present design. bank_steps holds no loop.
+Every row that the corners hold also holds at the crossings. The closest are band_above at the
+three crossings with bcs passives (8.10% to 8.11%) and band_step at ss_cold_high (2.919%). With
+the unit MIM at 8.38 um, band_above was 7.99% at ff_hot_low and 8.00% at ss_bcs_cold and
+ss_bcs_hot, so the unit grew by 2% in area (``doc/bank.rst``). The band crossings narrow the window
+from both sides, because the bcs passives shrink the unit step and wcs passives at 1.32 V widen it.

@@ -342,8 +342,10 @@ run ``iref_step``, ``band``, mismatch samples, the enable toggle or most crossin
      - medium
      - Compensate the error node for a damping ratio of at least 0.5 and a gain margin of at least 2.
      - Mended. A 500 fF MIM on err sets the dominant pole. Scratch ``iref_step`` runs give 2.3% at
-       ff_cold and 3.8% at ss_hot, and the ss_cold push run at 1.32 V settles. Mismatch samples
-       at ff_cold were not run.
+       ff_cold and 3.8% at ss_hot, and the ss_cold push run at 1.32 V settles. The start-up
+       envelope still overshoots, to 1.23 V at ff_cold against 0.535 V settled (``osc`` of the
+       sign-off run), because the pole on err slows the loop. Mismatch samples at ff_cold were
+       not run.
    * - R34
      - While en is low the enable switch sinks the whole diode feed (354 uA to 478 uA) and the tail
        leaks 25 uA to 86 uA, about 0.5 mW with the macro off.

@@ -272,3 +272,13 @@ The transient sweep at tt on the extracted bank gives band_above 8.31%, band_bel
 band_step 2.80% (``band``), against 8.48%, 8.90% and 2.88% on the schematic bank in the sign-off
 table of the README. It took 20 minutes for the one corner, so the bench now allows 40. The other
 corners of ``band`` have not been run on the extracted bank.
+
+Band window at the crossings with bcs passives
+----------------------------------------------
+
+With the extracted bank and the revised loop, band_above fell to 7.99% at ff_hot_low and to 8.00%
+at ss_bcs_cold and ss_bcs_hot (``make crossings``), against 8%. The extracted plate wiring adds
+residue to the open branches, and the bcs MIM corner shrinks the unit step relative to the node.
+The unit MIM grew from 8.38 um to 8.46 um square, which raises every step by about 1.1%.
+band_above at the three crossings is now 8.10% to 8.11%, and band_step at ss_cold_high, the widest
+case, is 2.919% against 3%.

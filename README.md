@@ -35,42 +35,40 @@ transmission lines.
 ## Results
 
 Every figure below comes from the `signoff run signoff/bakline.toml` of one `.ci/run` on a clean
-clone (deterministic: fixed mismatch seeds and a seeded start-up kick). The core is drawn, and every row simulates its capacitance extraction. The bank is
-drawn too, but it was still schematic in these rows when the table was taken. The rows now simulate
-the extracted bank as well, with its switch in 2 um fingers and its fixed MIM retuned
-(`doc/failures.rst`). osc at tt then gives 5.1993 GHz, -14.2 dBm and 2.74 ns (`signoff sim`, not
-a `.ci/run`), and the other rows have not been rerun with it. The rows now simulate the extracted
-tail mirror too, and osc at tt then gives 5.2264 GHz, -14.4 dBm and 2.75 ns (`signoff sim`). The
-amplitude loop and the buffers are schematic, with estimated wire loads on the routes between blocks.
-Corners: tt (27 C, 1.2 V), ss_cold (-20 C, 1.08 V, wcs passives), ss_hot (85 C, 1.08 V, wcs
-passives) and ff_cold (-20 C, 1.32 V, bcs passives). Mismatch rows use six fixed-seed samples at
-ss_cold and ss_hot.
+clone (deterministic: fixed mismatch seeds and a seeded start-up kick). The core, the tail mirror
+and the band bank are drawn, and every row simulates their capacitance extractions. The amplitude
+loop and the buffers are schematic, with estimated wire loads on the routes between blocks, so
+signoff reports each row as met on the schematic. Corners: tt (27 C, 1.2 V), ss_cold (-20 C,
+1.08 V, wcs passives), ss_hot (85 C, 1.08 V, wcs passives) and ff_cold (-20 C, 1.32 V, bcs
+passives). Mismatch rows use six fixed-seed samples at ss_cold and ss_hot.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| freq_typ, code 4 (GHz) | 5.096 to 5.304 | 5.1955 | | | | met |
-| power_typ (mW) | at most 18 | 7.48 | | | | met |
-| pout, weaker output (dBm) | at least -20 | -14.2 | -16.4 | -17.0 | -12.8 | met |
-| startup (ns) | at most 20 | 2.74 | 3.59 | 4.25 | 2.03 | met |
-| startup_mismatch, worst sample (ns) | at most 20 | | 4.78 | 5.34 | | met |
-| band_error (%) | at most 1.5 | 0.03 | 0.46 | 0.42 | 0.47 | met |
-| band_above (%) | at least 8 | 8.48 | 8.47 | 8.41 | 8.41 | met |
-| band_below (%) | at least 8 | 8.90 | 8.86 | 8.85 | 8.85 | met |
-| band_step (%) | at most 3 | 2.88 | 2.88 | 2.85 | 2.85 | met |
-| pushing (MHz/V) | at most 150 | 89.8 | 107.2 | 84.1 | 81.7 | met |
-| iref_step_overshoot (%) | at most 25 | 7.7 | 14.6 | 26.3 | 7.0 | missed at ss_hot |
+| freq_typ, code 4 (GHz) | 5.096 to 5.304 | 5.2006 | | | | met |
+| power_typ (mW) | at most 18 | 7.45 | | | | met |
+| pout, weaker output (dBm) | at least -20 | -14.4 | -16.0 | -17.2 | -13.6 | met |
+| startup (ns) | at most 20 | 2.78 | 4.03 | 4.89 | 1.94 | met |
+| startup_mismatch, worst sample (ns) | at most 20 | | 4.22 | 5.37 | | met |
+| band_error (%) | at most 1.5 | 0.07 | 0.46 | 0.43 | 0.56 | met |
+| band_above (%) | at least 8 | 8.32 | 8.38 | 8.40 | 8.11 | met |
+| band_below (%) | at least 8 | 8.79 | 8.84 | 8.88 | 8.60 | met |
+| band_step (%) | at most 3 | 2.81 | 2.83 | 2.83 | 2.74 | met |
+| pushing (MHz/V) | at most 150 | 93.9 | 123.2 | 97.1 | 75.8 | met |
+| iref_step_overshoot (%) | at most 25 | 3.1 | 1.9 | 1.7 | 2.4 | met |
 | line_q, line_z0_ohm, line_swf | 4.9 to 5.1, 49 to 51, 2.16 to 2.24 | 5.00, 50.46, 2.210 | | | | met |
 | phase_noise (dBc/Hz) | at most -100 | | | | | model not built |
 | model_agreement (%) | at most 1 | | | | | model not built |
 | lowq_pout, stretch (dBm) | at least -26 | no start | | | | not met |
 
-The drawn blocks have their own configurations:
+The drawn blocks have their own configurations. Each row's bench also holds the schematic level
+loop (and, for the bank, the line ladder), so signoff judges these rows on the schematic and they
+stay open in `signoff/pending`. The figures are from the extracted block (`signoff sim`):
 
-| Configuration | DRC | LVS | Row | Figure | Status |
+| Configuration | DRC | LVS | Row | Figure on the extracted block | Status |
 |---|---|---|---|---|---|
-| bakline_core | pass | match | core_loop_gain, at least 1.6 | 2.49 tt, 2.20 ss_cold, 1.92 ss_hot, 2.86 ff_cold on the extracted core and tail mirror | open: the bench's level loop is not drawn |
-| bakline_bank | pass | match | bank_weighting, at most 3% | 2.55 tt, 2.45 ss_cold, 2.47 ss_hot, 2.66 ff_cold on the extracted bank | open: the bench's line_q5 is never drawn |
-| bakline_tail | pass | match | tail_mirror_error, at most 10% | 0.08% tt, 1.43% ss_cold, 0.86% ss_hot, 0.27% ff_cold on the extracted tail mirror | open: the bench's level loop is not drawn |
+| bakline_core | pass | match | core_loop_gain, at least 1.6 | 2.49 tt, 2.20 ss_cold, 1.92 ss_hot, 2.86 ff_cold | open |
+| bakline_bank | pass | match | bank_weighting, at most 3% | 2.50 tt, 2.40 ss_cold, 2.42 ss_hot, 2.60 ff_cold | open (tool) |
+| bakline_tail | pass | match | tail_mirror_error, at most 10% | 0.08 tt, 1.43 ss_cold, 0.86 ss_hot, 0.27 ff_cold | open |
 
 Open rows and parts that are not built yet are listed in `signoff/pending` with their reasons; CI
 prints that list. The design notes are in `doc/design.rst`, the band bank in `doc/bank.rst`, the
@@ -79,7 +77,7 @@ layout in `doc/layout.rst`, design failures in `doc/failures.rst` and the design
 
 ![osc at tt: start-up and spectrum](doc/osc_tt.png)
 
-The plot above is generated by `make` (bakline/plot.py) from the osc run at tt with the drawn core.
+The plot above is generated by `make` (bakline/plot.py) from the osc run at tt.
 
 ## Use
 
@@ -105,7 +103,7 @@ specification's ranges (`crossings/`, outside CI). `make lines` regenerates the 
 rows in `signoff/bakline.toml`, and the drawn blocks with their DRC, LVS, extraction and own rows in
 `signoff/bakline_core.toml`, `bakline_bank.toml` and `bakline_tail.toml`. Only a run that ends
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in
-`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took 18 minutes on 8 cores, most of it in the band sweep (eight 30 ns transients at each corner on the extracted core) and the planted faults. That run had the schematic bank. The extracted bank makes each transient of the macro about 2.3 times slower, and one corner of the band sweep took 20 minutes alone.
+`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took 46 minutes on 8 cores, shared with another run of the band sweep, most of it in the band sweep (eight 30 ns transients at each corner, run as two groups of four) and the planted faults.
 
 ## Layout of the repository
 
