@@ -169,7 +169,8 @@ level reference     see ``design/bakline_bank.sp``                    1 (shared)
 
 The fixed MIM is retuned with its l, at 30 fF per um, so that code 4 sits at 5.20 GHz in ``osc``
 at tt with the extracted core and bank and the amplitude loop. With the revised loop it went from
-l=14.4u to l=14.75u, and ``osc`` at tt gives 5.2009 GHz (``signoff sim``, schematic tail). The
+l=14.4u to l=14.75u, and ``osc`` at tt gave 5.2009 GHz (``signoff sim``, schematic tail). With the
+larger unit MIM below, the sign-off run gives 5.1949 GHz. The
 schematic bank holds no plate wiring and runs about 2% high. Every unit MIM, switch and MOS capacitor is its
 own instance, so each gets its own mismatch draw. The switch has an even finger count, so its
 drains, on the plate, are the inner diffusions. Its fingers are 2 um wide, because Magic extracts

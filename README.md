@@ -44,17 +44,17 @@ passives). Mismatch rows use six fixed-seed samples at ss_cold and ss_hot.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| freq_typ, code 4 (GHz) | 5.096 to 5.304 | 5.2006 | | | | met |
+| freq_typ, code 4 (GHz) | 5.096 to 5.304 | 5.1949 | | | | met |
 | power_typ (mW) | at most 18 | 7.45 | | | | met |
 | pout, weaker output (dBm) | at least -20 | -14.4 | -16.0 | -17.2 | -13.6 | met |
-| startup (ns) | at most 20 | 2.78 | 4.03 | 4.89 | 1.94 | met |
-| startup_mismatch, worst sample (ns) | at most 20 | | 4.22 | 5.37 | | met |
-| band_error (%) | at most 1.5 | 0.07 | 0.46 | 0.43 | 0.56 | met |
-| band_above (%) | at least 8 | 8.32 | 8.38 | 8.40 | 8.11 | met |
-| band_below (%) | at least 8 | 8.79 | 8.84 | 8.88 | 8.60 | met |
-| band_step (%) | at most 3 | 2.81 | 2.83 | 2.83 | 2.74 | met |
-| pushing (MHz/V) | at most 150 | 93.9 | 123.2 | 97.1 | 75.8 | met |
-| iref_step_overshoot (%) | at most 25 | 3.1 | 1.9 | 1.7 | 2.4 | met |
+| startup (ns) | at most 20 | 2.79 | 4.04 | 4.91 | 1.95 | met |
+| startup_mismatch, worst sample (ns) | at most 20 | | 4.23 | 5.41 | | met |
+| band_error (%) | at most 1.5 | 0.04 | 0.54 | 0.51 | 0.42 | met |
+| band_above (%) | at least 8 | 8.42 | 8.48 | 8.50 | 8.22 | met |
+| band_below (%) | at least 8 | 8.88 | 8.93 | 8.97 | 8.69 | met |
+| band_step (%) | at most 3 | 2.84 | 2.86 | 2.86 | 2.77 | met |
+| pushing (MHz/V) | at most 150 | 93.3 | 122.5 | 96.4 | 75.1 | met |
+| iref_step_overshoot (%) | at most 25 | 3.6 | 1.9 | 2.4 | 2.3 | met |
 | line_q, line_z0_ohm, line_swf | 4.9 to 5.1, 49 to 51, 2.16 to 2.24 | 5.00, 50.46, 2.210 | | | | met |
 | phase_noise (dBc/Hz) | at most -100 | | | | | model not built |
 | model_agreement (%) | at most 1 | | | | | model not built |
@@ -103,7 +103,7 @@ specification's ranges (`crossings/`, outside CI). `make lines` regenerates the 
 rows in `signoff/bakline.toml`, and the drawn blocks with their DRC, LVS, extraction and own rows in
 `signoff/bakline_core.toml`, `bakline_bank.toml` and `bakline_tail.toml`. Only a run that ends
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in
-`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took 46 minutes on 8 cores, shared with another run of the band sweep, most of it in the band sweep (eight 30 ns transients at each corner, run as two groups of four) and the planted faults.
+`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took 38 minutes on 8 cores, most of it in the band sweep (eight 30 ns transients at each corner, run as two groups of four) and the planted faults.
 
 ## Layout of the repository
 
