@@ -107,7 +107,8 @@ Design benches
 These benches carry no row. ``make design-benches`` runs them. The figures below come from
 ``signoff sim`` runs of the named bench at the four corners, once with the extracted core, tail
 mirror and bank as in the sign-off rows and once with ``--schematic``. The level loop and the
-buffers are schematic in both.
+buffers are schematic in both. These runs had the unit MIM at 8.38 um, before it grew by 2% in area
+(``doc/bank.rst``).
 
 Loop gain of the whole macro (``core_ac``, one .ac point at 5.2 GHz at code 4, and code 0 at its own
 resonance), extracted and schematic:
