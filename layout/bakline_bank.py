@@ -1,5 +1,11 @@
 # bakline band bank
+import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import wire_small_mos  # noqa: E402
 
 output = globals().get("out", "build/gds/bakline_bank.gds")
 
@@ -252,48 +258,13 @@ def mos(kind, w, l, ng, x, nets, flip=False):
     base = PMOS_BASE if flip else NMOS_BASE
     trans = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, x, base)
     cell = place(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, trans)
-    strips = sorted({box[0] for box in boxes(cell, "Metal1")})
-    bottom, ceiling = boxes(cell, "Metal1")[0][1], boxes(cell, "Metal1")[0][3]
-    poly = [box for box in boxes(cell, "GatPoly")]
-    poly_top = max(box[3] for box in poly)
-    fingers = sorted({(box[0], box[2]) for box in poly})
-
-    # Gate bar over the finger ends, clear of short strips, and a lead down past the rail
-    bar = max(poly_top, ceiling + 0.2)
-    first = (fingers[0][0] + fingers[0][1]) / 2
-    last = (fingers[-1][0] + fingers[-1][1]) / 2
-    for left, right in fingers:
-        shape("GatPoly", left, poly_top, right, bar, trans)
-    shape("GatPoly", min(fingers[0][0], first - 0.15), bar, max(fingers[-1][1], last + 0.15), bar + 0.3, trans)
-    for left, right in fingers:
-        centre = (left + right) / 2
-        shape("Cont", centre - 0.08, bar + 0.07, centre + 0.08, bar + 0.23, trans)
-    shape("Metal1", -0.6, bar + 0.02, last + 0.13, bar + 0.28, trans)
-    shape("Metal1", -0.6, -1.1, -0.34, bar + 0.28, trans)
-    via(1, 2, -0.47, -0.95, trans)
-
-    # Sources down to a rail
-    sources = strips[0::2]
-    for left in sources:
-        shape("Metal1", left, -0.8, left + 0.16, bottom + 0.01, trans)
-    shape("Metal1", sources[0], -0.8, sources[-1] + 0.16, -0.5, trans)
-    via(1, 2, sources[0] + 0.08, -0.65, trans)
-
-    # Drains up to a Metal2 bar
-    drains = strips[1::2]
-    middle = (bottom + ceiling) / 2
-    for left in drains:
-        via(1, 2, left + 0.08, middle, trans)
-        shape("Metal1", left - 0.065, middle - 0.245, left + 0.225, middle + 0.145, trans)
-    shape("Metal2", drains[0] - 0.065, middle - 0.145, drains[-1] + 0.225, middle + 0.145, trans)
-    shape("Metal2", drains[0] - 0.02, -1.1, drains[0] + 0.18, middle, trans)
+    source, drain, last_strip = wire_small_mos(cell, trans, shape, via, boxes)
 
     sign = -1 if flip else 1
-    for net, px, py in ((nets["g"], -0.47, -0.95), (nets["s"], sources[0] + 0.08, -0.65),
-                        (nets["d"], drains[0] + 0.08, -1.0)):
+    for net, px, py in ((nets["g"], -0.47, -0.95), (nets["s"], source + 0.08, -0.65),
+                        (nets["d"], drain + 0.08, -1.0)):
         pins.append((net, x + px, base + sign * py))
-    extent = strips[-1] + 0.23
-    return x + extent, cell
+    return x + last_strip + 0.23, cell
 
 
 def channel():

@@ -70,3 +70,48 @@ class Drawing:
     def write(self, path):
         self.layout.write(path)
         print(f"wrote {path}")
+
+
+def wire_small_mos(cell, trans, shape, via, boxes):
+    """Gate bar and lead, source rail and drain bar of a placed MOS; returns its last strip's left edge.
+
+    The pins sit at (-0.47, -0.95) for the gate, (first source + 0.08, -0.65) for the source and
+    (first drain + 0.08, -1.0) for the drain, in the device's own frame.
+    """
+    metal = boxes(cell, "Metal1")
+    strips = sorted({box[0] for box in metal})
+    bottom, ceiling = metal[0][1], metal[0][3]
+    poly = boxes(cell, "GatPoly")
+    poly_top = max(box[3] for box in poly)
+    fingers = sorted({(box[0], box[2]) for box in poly})
+
+    # Draw the gate bar clear of the strips, and a lead down past the rail
+    bar = max(poly_top, ceiling + 0.2)
+    first = (fingers[0][0] + fingers[0][1]) / 2
+    last = (fingers[-1][0] + fingers[-1][1]) / 2
+    for left, right in fingers:
+        shape("GatPoly", left, poly_top, right, bar, trans)
+    shape("GatPoly", min(fingers[0][0], first - 0.15), bar, max(fingers[-1][1], last + 0.15), bar + 0.3, trans)
+    for left, right in fingers:
+        middle = (left + right) / 2
+        shape("Cont", middle - 0.08, bar + 0.07, middle + 0.08, bar + 0.23, trans)
+    shape("Metal1", -0.6, bar + 0.02, last + 0.13, bar + 0.28, trans)
+    shape("Metal1", -0.6, -1.1, -0.34, bar + 0.28, trans)
+    via(1, 2, -0.47, -0.95, trans)
+
+    # Join the sources on a rail
+    sources = strips[0::2]
+    for left in sources:
+        shape("Metal1", left, -0.8, left + 0.16, bottom + 0.01, trans)
+    shape("Metal1", sources[0], -0.8, sources[-1] + 0.16, -0.5, trans)
+    via(1, 2, sources[0] + 0.08, -0.65, trans)
+
+    # Join the drains on a Metal2 bar
+    drains = strips[1::2]
+    middle = (bottom + ceiling) / 2
+    for left in drains:
+        via(1, 2, left + 0.08, middle, trans)
+        shape("Metal1", left - 0.065, middle - 0.245, left + 0.225, middle + 0.145, trans)
+    shape("Metal2", drains[0] - 0.065, middle - 0.145, drains[-1] + 0.225, middle + 0.145, trans)
+    shape("Metal2", drains[0] - 0.02, -1.1, drains[0] + 0.18, middle, trans)
+    return sources[0], drains[0], strips[-1]
