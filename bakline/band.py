@@ -40,12 +40,19 @@ def write_decks(folder, header, netlist):
 def simulate(folder, decks):
     """Run the groups side by side, one ngspice each; any error voids the sweep."""
     runs = []
-    for deck in decks:
-        log = os.path.splitext(deck)[0] + ".log"
-        stream = open(log, "w")
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT)
-        runs.append((process, stream, log))
+    try:
+        for deck in decks:
+            log = os.path.splitext(deck)[0] + ".log"
+            stream = open(log, "w")
+            runs.append((subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream,
+                                          stderr=subprocess.STDOUT), stream, log))
+    except OSError:
+        # Stop the groups already started, so none is left running without its sweep
+        for process, stream, _ in runs:
+            process.kill()
+            process.wait()
+            stream.close()
+        raise
 
     failures = []
     for process, stream, log in runs:

@@ -73,7 +73,9 @@ class Drawing:
 
 
 def wire_small_mos(cell, trans, shape, via, boxes):
-    """Gate bar and lead, source rail and drain bar of a placed MOS; returns its last strip's left edge.
+    """Gate bar and lead, source rail and drain bar of a placed MOS.
+
+    Returns the left edges of its first source strip, its first drain strip and its last strip.
 
     The pins sit at (-0.47, -0.95) for the gate, (first source + 0.08, -0.65) for the source and
     (first drain + 0.08, -1.0) for the drain, in the device's own frame.
