@@ -1,5 +1,7 @@
 """Tests of the headroom bench measurement"""
 import math
+import os
+import re
 
 import numpy as np
 import pytest
@@ -106,3 +108,17 @@ def test_cli_headroom_without_vdsat(cli, tmp_path):
     result = cli("headroom", "--dir", folder, "--vdd", "1.2")
     assert result.returncode != 0
     assert "FAILED" in result.stdout
+
+
+def test_tail_copy_matches_the_tail_device():
+    print("comparing the headroom bench's tail copy with XMTAIL of the tail netlist")
+    root = os.path.join(os.path.dirname(__file__), "..")
+
+    def sizes(path, name):
+        with open(os.path.join(root, path)) as stream:
+            for line in stream:
+                if line.split() and line.split()[0] == name:
+                    return dict(re.findall(r"\b(w|l|ng)=(\S+)", line.split(";")[0]))
+        raise AssertionError(f"no {name} in {path}")
+
+    assert sizes("tb/headroom.sp", "Xvdsat") == sizes("design/bakline_tail.sp", "XMTAIL")
