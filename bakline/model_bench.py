@@ -1,0 +1,394 @@
+"""Model bench: frequency, amplitude and phase noise from block simulations"""
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from bakline import measure, model, raw, topology
+
+DECKS = "tb"
+OSC_DECK = os.path.join(DECKS, "osc.sp")
+OSC_STOP = 40e-9
+CHOKE = 1e-6
+JOBS = 3
+
+# Describing-function grid: per-node amplitude in V and fixed steal in A
+AMPLITUDES = (0.12, 0.16, 0.2, 0.24, 0.28, 0.32, 0.4, 0.5)
+STEALS = (0.0, 130e-6, 260e-6, 390e-6)
+DRIVE_STOP = 3e-9
+PERIODS = 4
+
+BLOCKS = ("Xcore", "Xtail", "Xlevel", "Xbank", "Xbufp", "Xbufn")
+OPEN_PINS = ("level_ctrl", "ctrl")
+LOOP_PINS = ("level_gp", "level_gn", "level_ctrl", "ctrl", "ngate")
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                    r"interrupted due to error|no such vector|not available or has zero length|"
+                    r"unable to open|could not find")
+
+
+def report(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise model.ModelError(f"{name} is not set: run this through the sign-off bench")
+    return value
+
+
+# Decks
+
+def copies():
+    """Bench copies of the top level: loop opened at the level's output, and at its gates too."""
+    return "\n".join([
+        topology.open_top("bakline_open", rewire={("Xlevel", "ctrl"): "level_ctrl"},
+                          probes=[("Xcore", "tail")] + [(block, "vdd") for block in BLOCKS],
+                          expose=["ctrl"]),
+        topology.open_top("bakline_loop", rewire={("Xlevel", "gp"): "level_gp",
+                                                  ("Xlevel", "gn"): "level_gn",
+                                                  ("Xlevel", "ctrl"): "level_ctrl"},
+                          expose=["ctrl", "ngate"]),
+        topology.open_top("bakline_passive", omit=["Xcore", "Xlevel"], expose=["gp", "gn"]),
+    ])
+
+
+def replace_line(text, start, new, source):
+    """Replace the one line of a deck that begins with start."""
+    pattern = re.compile(rf"(?m)^{re.escape(start)}.*$")
+    if len(pattern.findall(text)) != 1:
+        raise model.ModelError(f"{source} does not hold exactly one line '{start}...'")
+    return pattern.sub(lambda match: new, text)
+
+
+def write_deck(folder, name, includes, changes=(), source=None):
+    """Write a run deck: the template's title, the includes, then its body with the changes."""
+    source = source or os.path.join(DECKS, f"{name}.sp")
+    with open(source) as stream:
+        title, body = stream.read().split("\n", 1)
+    for start, new in changes:
+        body = replace_line(body, start, new, source)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as stream:
+        stream.write(title + "\n" + "".join(f".include {item}\n" for item in includes) + body)
+    return path
+
+
+def check_pins(deck, pins):
+    """The deck's instance of a bench copy must name the copy's extra pins in order."""
+    with open(deck) as stream:
+        text = stream.read()
+    match = re.search(r"(?im)^xdut\s+(.*)$", text)
+    if not match:
+        raise model.ModelError(f"{deck} has no Xdut")
+    fields = match.group(1).split()
+    if tuple(fields[-1 - len(pins):-1]) != pins:
+        raise model.ModelError(f"{deck}: Xdut must end with the nets {' '.join(pins)}")
+
+
+def drive_deck(folder, includes, index, steal, freq):
+    """One deck a steal, which drives the node at every amplitude in turn."""
+    lines = []
+    for number, amplitude in enumerate(AMPLITUDES):
+        lines += [f"alterparam amplitude = {amplitude}", "reset",
+                  f"tran 2p {DRIVE_STOP:g} 0 2p",
+                  f"write model_drive_s{index}_a{number}.raw v(node_p) v(node_n) i(vsense_p) "
+                  f"i(vsense_n) v(xdut.gp) v(xdut.gn) i(v.xdut.vxcore_tail)"]
+    with open(os.path.join(DECKS, "model_drive.sp")) as stream:
+        text = stream.read()
+    loop = re.search(r"(?ms)^foreach level .*?^end\n", text)
+    if not loop:
+        raise model.ModelError("tb/model_drive.sp has no foreach loop over the amplitude")
+    text = text.replace(loop.group(0), "\n".join(lines) + "\n")
+    template = os.path.join(folder, f"model_drive_s{index}.template")
+    with open(template, "w") as stream:
+        stream.write(text)
+    return write_deck(folder, f"model_drive_s{index}", includes,
+                      [(".param steal", f".param steal = {steal:.6g}"),
+                       (".param fdrive", f".param fdrive = {freq:.6g}")], template)
+
+
+# Runs
+
+def start(folder, deck):
+    log = os.path.splitext(deck)[0] + ".log"
+    stream = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream,
+                               stderr=subprocess.STDOUT)
+    return process, stream, log
+
+
+def finish(run):
+    process, stream, log = run
+    code = process.wait()
+    stream.close()
+    with open(log) as text:
+        found = ERRORS.search(text.read())
+    if code != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {code}"
+        raise model.ModelError(f"ngspice failed ({reason}), see {log}")
+
+
+class Pool:
+    """At most JOBS ngspice runs at once; a failure stops every run still going."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.running = []
+
+    def run(self, decks):
+        """Run decks, each once a slot is free, and wait for them."""
+        mine = []
+        for deck in decks:
+            while len(self.running) >= JOBS:
+                self.reap(wait=True)
+            run = start(self.folder, deck)
+            self.running.append(run)
+            mine.append(run)
+        for run in mine:
+            if run in self.running:
+                self.running.remove(run)
+                finish(run)
+
+    def launch(self, deck):
+        run = start(self.folder, deck)
+        self.running.append(run)
+        return run
+
+    def wait(self, run):
+        self.running.remove(run)
+        finish(run)
+
+    def reap(self, wait):
+        while True:
+            for run in list(self.running):
+                if run[0].poll() is not None:
+                    self.running.remove(run)
+                    finish(run)
+                    return
+            if not wait:
+                return
+            time.sleep(0.5)
+
+    def stop(self):
+        for process, stream, _ in self.running:
+            process.kill()
+            process.wait()
+            stream.close()
+        self.running = []
+
+
+# Readings
+
+def read_start(folder):
+    """Line odd-mode admittance, node admittance at the start-up bias and the passive node's."""
+    plot = raw.last_plot(os.path.join(folder, "model_start.raw"), "ac")
+    freq = np.real(plot["frequency"])
+    choke = 2 / (1j * 2 * np.pi * freq * CHOKE)
+    y11 = -plot["i(vline_a)"]
+    y21 = -plot["i(vline_b)"]
+    abcd = model.abcd_from_y(y11, y21, y21, y11)
+    return {
+        "freq": freq,
+        "line": model.odd_mode_admittance(*abcd),
+        "node": 2 / (plot["v(node_p)"] - plot["v(node_n)"]) - choke,
+        "passive": 2 / (plot["v(passive_p)"] - plot["v(passive_n)"]) - choke,
+    }
+
+
+def read_loop(folder):
+    """Static steal against the detector's output over the gates' differential voltage."""
+    plot = raw.last_plot(os.path.join(folder, "model_loop.raw"), "dc")
+    gate = np.real(plot["v(gate_diff)"])
+    detector = np.real(plot["v(xdut.xlevel.det_s)"] - plot["v(xdut.xlevel.sink)"])
+    steal = np.real(plot["i(vsteal)"])
+    if np.any(np.diff(detector) < -1e-6):
+        raise model.ModelError("the detector's static output falls with the gate voltage")
+    return gate, detector, steal
+
+
+def read_drive(folder, index, number, freq):
+    """Large-signal node admittance, tail current and gate ratio of one driven run."""
+    path = os.path.join(folder, f"model_drive_s{index}_a{number}.raw")
+    plot = raw.last_plot(path, "tran")
+    time_axis = np.real(plot["time"])
+    if time_axis[-1] < DRIVE_STOP * 0.999:
+        raise model.ModelError(f"{path} stops at {time_axis[-1]:.3g} s")
+
+    def fundamental(name_p, name_n):
+        return model.phasor(time_axis, np.real(plot[name_p] - plot[name_n]), freq, PERIODS)
+
+    voltage = fundamental("v(node_p)", "v(node_n)") / 2
+    current = fundamental("i(vsense_p)", "i(vsense_n)") / 2
+    gates = fundamental("v(xdut.gp)", "v(xdut.gn)")
+    window = time_axis >= time_axis[-1] - PERIODS / freq
+    tail = float(np.mean(np.real(plot["i(v.xdut.vxcore_tail)"])[window]))
+    return model.node_admittance(voltage, current), tail, abs(gates) / abs(2 * voltage)
+
+
+def read_noise(folder):
+    plot = raw.last_plot(os.path.join(folder, "model_noise.raw"))
+    spectrum = np.abs(plot["onoise_spectrum"])
+    if spectrum.size != 1 or not np.isfinite(spectrum[0]) or spectrum[0] <= 0:
+        raise model.ModelError("the noise run gave no positive spectral density")
+    return float(spectrum[0] ** 2)
+
+
+def read_bias(folder):
+    """Branch currents at the oscillation bias, in mA from vdd."""
+    plot = raw.last_plot(os.path.join(folder, "model_bias_op.raw"))
+    names = {"core": "xcore", "tail mirror": "xtail", "level loop": "xlevel", "bank": "xbank",
+             "buffer p": "xbufp", "buffer n": "xbufn"}
+    branches = {name: -float(np.real(plot[f"i(v.xdut.v{key}_vdd)"][0])) * 1e3
+                for name, key in names.items()}
+    total = -float(np.real(plot["i(vdd)"][0])) * 1e3
+    branches["bench current"] = total - sum(branches.values())
+    return branches
+
+
+# Solve
+
+def close_loop(drives, loop):
+    """Node admittance and tail current along the amplitude loop's own steal."""
+    gate, detector, steal_static = loop
+    admittances, tails, steals = [], [], []
+    for number, amplitude in enumerate(AMPLITUDES):
+        row = [drives[index, number] for index in range(len(STEALS))]
+        ratio = float(np.mean([ratio for _, _, ratio in row]))
+        detected = model.detector_mean(2 * ratio * amplitude, gate, detector)
+        steal = model.static_map(detector, steal_static, detected)
+        if not STEALS[0] <= steal <= STEALS[-1]:
+            raise model.ModelError(f"the loop's steal of {steal * 1e6:.1f} uA at {amplitude} V "
+                                   f"lies outside the grid")
+        values = np.array([admittance for admittance, _, _ in row])
+        admittances.append(np.interp(steal, STEALS, values.real)
+                           + 1j * np.interp(steal, STEALS, values.imag))
+        tails.append(np.interp(steal, STEALS, [tail for _, tail, _ in row]))
+        steals.append(steal)
+    return np.array(admittances), np.array(tails), np.array(steals)
+
+
+def solve(start_data, loop, drives, drive_freq, temperature, noise=None):
+    """Amplitude, frequency and, given the node's noise, the Leeson estimate."""
+    freq = start_data["freq"]
+    line = start_data["line"]
+    admittance, tails, steals = close_loop(drives, loop)
+
+    # Balance the node's large-signal conductance against the line's
+    line_conductance = model.interpolate(freq, line, drive_freq).real
+    amplitude = model.balance(AMPLITUDES, admittance.real, line_conductance)
+
+    # Solve the frequency again with the node's susceptance at that amplitude
+    susceptance = np.interp(amplitude, AMPLITUDES, admittance.imag)
+    capacitance = susceptance / (2 * np.pi * drive_freq)
+    node = 1j * 2 * np.pi * freq * capacitance
+    f0 = model.resonance(freq, line, node)
+
+    result = {
+        "freq_ghz": f0 / 1e9,
+        "amplitude_v": amplitude,
+        "tail_ma": float(np.interp(amplitude, AMPLITUDES, tails)) * 1e3,
+        "steal_ua": float(np.interp(amplitude, AMPLITUDES, steals)) * 1e6,
+        "node_cap_ff": capacitance * 1e15,
+    }
+
+    # Leeson estimate on the line, the passive node's loss and the node's capacitance
+    passive = model.interpolate(freq, start_data["passive"], f0).real
+    tank = line + passive + node
+    tank_conductance = model.interpolate(freq, line, f0).real + passive
+    result["q"] = model.tank_q(freq, tank, f0)
+    result["signal_power_w"] = model.signal_power(amplitude, tank_conductance)
+    result["temperature_k"] = temperature
+    if noise is not None:
+        result["noise_factor"] = model.noise_factor(
+            noise, model.interpolate(freq, line, f0).real, tank_conductance, temperature)
+        result["pn_dbc"] = float(model.leeson(f0, result["q"], result["noise_factor"],
+                                              result["signal_power_w"], temperature))
+    return result
+
+
+def main():
+    pool = None
+    try:
+        folder = environment("SIGNOFF_DIR")
+        includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                    os.path.abspath(topology.TOP), os.path.join(folder, "model_copies.sp")]
+        temperature = model.kelvin(float(environment("SIGNOFF_TEMP")))
+        with open(includes[-1], "w") as stream:
+            stream.write(copies())
+
+        # Start the transistor transient, which takes longest
+        pool = Pool(folder)
+        osc = pool.launch(write_deck(folder, "osc", includes[:2], source=OSC_DECK))
+        report(f"running osc, the line and the loop at {environment('SIGNOFF_CORNER')}")
+
+        decks = [write_deck(folder, name, includes) for name in ("model_start", "model_loop")]
+        check_pins(decks[1], LOOP_PINS)
+        pool.run(decks)
+        start_data = read_start(folder)
+        loop = read_loop(folder)
+        drive_freq = model.resonance(start_data["freq"], start_data["line"], start_data["node"])
+        report(f"small-signal resonance {drive_freq / 1e9:.4f} GHz")
+
+        # Drive the node at that frequency over amplitude and steal
+        decks = [drive_deck(folder, includes, index, steal, drive_freq)
+                 for index, steal in enumerate(STEALS)]
+        for deck in decks:
+            check_pins(deck, OPEN_PINS)
+        report(f"driving the node at {len(AMPLITUDES)} amplitudes and {len(STEALS)} steals")
+        pool.run(decks)
+        drives = {(index, number): read_drive(folder, index, number, drive_freq)
+                  for index in range(len(STEALS)) for number in range(len(AMPLITUDES))}
+        result = solve(start_data, loop, drives, drive_freq, temperature)
+        report(f"amplitude {result['amplitude_v']:.4f} V, steal {result['steal_ua']:.1f} uA, "
+               f"{result['freq_ghz']:.4f} GHz")
+
+        # Take the noise and the branch currents at the solved steal
+        steal = f".param steal = {result['steal_ua'] * 1e-6:.6g}"
+        noise_line = f"noise v(sense) Iinput lin 1 {result['freq_ghz'] * 1e9:.6g} " \
+                     f"{result['freq_ghz'] * 1e9:.6g}"
+        decks = [write_deck(folder, "model_noise", includes,
+                            [(".param steal", steal), ("noise v(sense)", noise_line)]),
+                 write_deck(folder, "model_bias", includes, [(".param steal", steal)])]
+        for deck in decks:
+            check_pins(deck, OPEN_PINS)
+        pool.run(decks)
+        result = solve(start_data, loop, drives, drive_freq, temperature, read_noise(folder))
+        result["branch_ma"] = read_bias(folder)
+        bias = raw.last_plot(os.path.join(folder, "model_bias.raw"), "ac")
+        bias_node = 2 / (bias["v(node_p)"] - bias["v(node_n)"]) \
+            - 2 / (1j * 2 * np.pi * np.real(bias["frequency"]) * CHOKE)
+        result["f_small_ghz"] = model.resonance(start_data["freq"], start_data["line"],
+                                                bias_node) / 1e9
+
+        # Compare with the transistor transient
+        report("waiting for osc")
+        pool.wait(osc)
+        osc_freq = measure.differential(os.path.join(folder, "osc.raw"), OSC_STOP)["freq_ghz"]
+        result["osc_freq_ghz"] = osc_freq
+        result["freq_error_pct"] = abs(result["freq_ghz"] / osc_freq - 1) * 100
+        result["corner"] = environment("SIGNOFF_CORNER")
+    except (model.ModelError, measure.MeasureError, raw.RawError, topology.TopologyError,
+            OSError, KeyError) as error:
+        if pool:
+            pool.stop()
+        message = f"model: FAILED: {error}"
+        print(message, flush=True)
+        print(message, file=sys.stderr, flush=True)
+        return 1
+
+    with open(os.path.join(folder, "model.json"), "w") as stream:
+        json.dump(result, stream, indent=1)
+    report("phase noise is a Leeson estimate")
+    for name in ("freq_ghz", "amplitude_v", "tail_ma", "steal_ua", "f_small_ghz", "osc_freq_ghz",
+                 "freq_error_pct", "q", "noise_factor", "pn_dbc"):
+        print(f"{name} = {result[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
