@@ -9,7 +9,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all deps osc gds rules plot test pytest signoff lines design-benches crossings clean
+.PHONY: all deps osc gds rules plot test pytest signoff lines design-benches crossings datasheet clean
 
 all: osc
 
@@ -73,6 +73,10 @@ crossings: $(STAMP) gds
 	$(SIGNOFF) sim crossings/bakline_core.toml core_gain --corner $(CROSSINGS) --samples 0 --out build/crossings/core_gain
 	$(SIGNOFF) sim crossings/bakline_tail.toml tail_mirror --corner $(CROSSINGS) --samples 0 --out build/crossings/tail_mirror
 	$(SIGNOFF) sim crossings/bakline_bank.toml bank_steps --corner $(CROSSINGS) --samples 0 --out build/crossings/bank_steps
+
+# Draw the datasheet figures and write its results table from the whole sign-off run
+datasheet: $(STAMP)
+	$(PYTHON) -m bakline.datasheet build/signoff/bakline
 
 clean:
 	rm -rf build
