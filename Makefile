@@ -9,7 +9,9 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all deps osc gds rules plot test pytest signoff lines design-benches crossings datasheet clean
+CORNER ?= tt
+
+.PHONY: all deps osc model gds rules plot test pytest signoff lines design-benches crossings datasheet clean
 
 all: osc
 
@@ -29,6 +31,10 @@ lines:
 osc: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0 --out build/osc_tt
 	$(PYTHON) -m bakline.plot build/osc_tt/spec/osc/tt/osc.raw build/osc_tt.png
+
+# Print the model's frequency, amplitude and phase-noise estimate at one corner (CORNER=tt)
+model: $(STAMP) gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
 
 # Draw the core, the bank and the tail mirror from their scripts; they are always redrawn, so a patched script takes effect
 gds:

@@ -1,17 +1,15 @@
 """Band selection over the eight codes"""
 import os
 import re
-import subprocess
 import sys
 
-from bakline import measure, raw
+from bakline import measure, ngspice, raw
 
 DECK = os.path.join("tb", "band.sp")
 STOP = 30e-9
 SWEEP = "foreach band_code 0 1 2 3 4 5 6 7"
 # Two groups of four codes halve the wall time of a corner
 CODE_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted")
 
 
 def environment(name):
@@ -42,27 +40,18 @@ def simulate(folder, decks):
     runs = []
     try:
         for deck in decks:
-            log = os.path.splitext(deck)[0] + ".log"
-            stream = open(log, "w")
-            runs.append((subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream,
-                                          stderr=subprocess.STDOUT), stream, log))
+            runs.append(ngspice.start(folder, deck))
     except OSError:
         # Stop the groups already started, so none is left running without its sweep
-        for process, stream, _ in runs:
-            process.kill()
-            process.wait()
-            stream.close()
+        ngspice.stop(runs)
         raise
 
     failures = []
-    for process, stream, log in runs:
-        returncode = process.wait()
-        stream.close()
-        with open(log) as text:
-            found = ERRORS.search(text.read())
-        if returncode != 0 or found:
-            reason = found.group(0).strip() if found else f"exit code {returncode}"
-            failures.append(f"ngspice failed ({reason}), see {log}")
+    for run in runs:
+        try:
+            ngspice.finish(run)
+        except ngspice.RunError as error:
+            failures.append(str(error))
     if failures:
         raise measure.MeasureError("; ".join(failures))
 

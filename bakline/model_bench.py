@@ -2,13 +2,12 @@
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 
 import numpy as np
 
-from bakline import measure, model, raw, topology
+from bakline import measure, model, ngspice, raw, topology
 
 DECKS = "tb"
 OSC_DECK = os.path.join(DECKS, "osc.sp")
@@ -25,9 +24,6 @@ PERIODS = 4
 BLOCKS = ("Xcore", "Xtail", "Xlevel", "Xbank", "Xbufp", "Xbufn")
 OPEN_PINS = ("level_ctrl", "ctrl")
 LOOP_PINS = ("level_gp", "level_gn", "level_ctrl", "ctrl", "ngate")
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                    r"interrupted due to error|no such vector|not available or has zero length|"
-                    r"unable to open|could not find")
 
 
 def report(message):
@@ -114,71 +110,46 @@ def drive_deck(folder, includes, index, steal, freq):
 
 # Runs
 
-def start(folder, deck):
-    log = os.path.splitext(deck)[0] + ".log"
-    stream = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream,
-                               stderr=subprocess.STDOUT)
-    return process, stream, log
-
-
-def finish(run):
-    process, stream, log = run
-    code = process.wait()
-    stream.close()
-    with open(log) as text:
-        found = ERRORS.search(text.read())
-    if code != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {code}"
-        raise model.ModelError(f"ngspice failed ({reason}), see {log}")
-
-
 class Pool:
     """At most JOBS ngspice runs at once; a failure stops every run still going."""
 
     def __init__(self, folder):
         self.folder = folder
         self.running = []
-
-    def run(self, decks):
-        """Run decks, each once a slot is free, and wait for them."""
-        mine = []
-        for deck in decks:
-            while len(self.running) >= JOBS:
-                self.reap(wait=True)
-            run = start(self.folder, deck)
-            self.running.append(run)
-            mine.append(run)
-        for run in mine:
-            if run in self.running:
-                self.running.remove(run)
-                finish(run)
+        self.done = []
 
     def launch(self, deck):
-        run = start(self.folder, deck)
+        while len(self.running) >= JOBS:
+            self.reap()
+        run = ngspice.start(self.folder, deck)
         self.running.append(run)
         return run
 
-    def wait(self, run):
-        self.running.remove(run)
-        finish(run)
+    def run(self, decks):
+        """Run decks, each once a slot is free, and wait for them."""
+        for run in [self.launch(deck) for deck in decks]:
+            self.wait(run)
 
-    def reap(self, wait):
+    def wait(self, run):
+        if run in self.running:
+            self.running.remove(run)
+            ngspice.finish(run)
+        elif run not in self.done:
+            raise model.ModelError("waiting for a run that was never started")
+
+    def reap(self):
+        """Wait until one run ends, and check it."""
         while True:
             for run in list(self.running):
                 if run[0].poll() is not None:
                     self.running.remove(run)
-                    finish(run)
+                    self.done.append(run)
+                    ngspice.finish(run)
                     return
-            if not wait:
-                return
             time.sleep(0.5)
 
     def stop(self):
-        for process, stream, _ in self.running:
-            process.kill()
-            process.wait()
-            stream.close()
+        ngspice.stop(self.running)
         self.running = []
 
 
@@ -373,7 +344,7 @@ def main():
         result["freq_error_pct"] = abs(result["freq_ghz"] / osc_freq - 1) * 100
         result["corner"] = environment("SIGNOFF_CORNER")
     except (model.ModelError, measure.MeasureError, raw.RawError, topology.TopologyError,
-            OSError, KeyError) as error:
+            ngspice.RunError, OSError, ValueError) as error:
         if pool:
             pool.stop()
         message = f"model: FAILED: {error}"

@@ -60,8 +60,10 @@ Findings on the plan
      - Solving the model with (Y11 - Y12)/2 against a per-node capacitance gives 3.78 GHz.
      - high
      - Each node sees Y11 - Y12 to its virtual ground in parallel with its own admittance.
-     - ``tests/test_line.py``: a lossless 4.59 mm line with 1.0 pF per node gives 5.200 GHz within
-       0.1% (exists). The model itself is not built yet.
+     - ``tests/test_line.py`` and ``tests/test_model.py``: a lossless 4.59 mm line with 1.0 pF per
+       node gives 5.195 GHz, within 0.1% of 5.200 GHz, through the model's ABCD and odd-mode
+       equations; the node-to-node form gives 3.77 GHz (exists). The bench ``model`` solves each
+       corner this way (``doc/model.rst``).
    * - R7
      - If en low grounds nbias, the reference takes 9 ns to 20 ns to charge it before growth starts.
      - high
@@ -106,7 +108,10 @@ Findings on the model plan
      - Drive xp and xn with a differential sine at f0 at several amplitudes in short transients,
        take the fundamental of the core current, and compare the resulting amplitude with the
        oscillator transient.
-     - Not built yet (the model waits, see ``signoff/pending``).
+     - The bench ``model`` drives the node pair with a floating differential sine at eight
+       amplitudes and four fixed steals (``tb/model_drive.sp``). Its amplitude is within 4% of
+       the osc transient's and its frequency within 0.13% at every corner
+       (``doc/model.rst``).
 
 Findings on the first circuit
 -----------------------------
@@ -190,7 +195,10 @@ name the bench that covers each one.
      - medium
      - Sweep the describing function over amplitude and tail current and close any amplitude loop in
        Python from a .dc characterisation of its detector and error stage.
-     - The model is not built yet (``signoff/pending``).
+     - The bench ``model`` closes the loop in Python from a .dc sweep of the detector and the steal
+       (``tb/model_loop.sp``) and prints the tail current and steal it solved for at every corner.
+       ``tests/test_model.py`` solves a tanh pair at 1 mA and 2 mA to within 1% of 2 I R / pi, and
+       a synthetic loop to a lower amplitude than the open loop.
    * - R21
      - A core of about 120 fF per node cannot reach the start-up loop gain of R17 (gm/Id of 6.6 and
        4.8 per volt at ss_hot at that density).

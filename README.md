@@ -86,8 +86,10 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Python 3 with the packag
 packages.
 
 ```
-make          # osc at tt, its figures, and build/osc_tt.png (waveform and spectrum)
-make test     # pytest, the drawn GDS, the layout rule script, then signoff run on every configuration
+make            # osc at tt, its figures, and build/osc_tt.png (waveform and spectrum)
+make model      # the model's frequency, amplitude and phase-noise estimate at tt (CORNER=ss_hot for another)
+make test       # pytest, the drawn GDS, the layout rule script, then signoff run on every configuration
+make datasheet  # the datasheet's curves and tables in doc/, from the whole sign-off run in build/signoff
 ```
 
 `make gds` draws the core, the bank and the tail mirror into build/gds with KLayout, `make rules`
@@ -113,7 +115,7 @@ SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows
 | layout/ | klayout.db scripts of the drawn blocks, the layout rule script and the plot script |
 | crossings/ | configurations that run the benches at the crossings, outside CI |
 | tb/ | ngspice testbenches |
-| bakline/ | raw-file reader, measurements, band selection and line mathematics (Python) |
+| bakline/ | raw-file reader, measurements, band selection, line mathematics, the oscillator model and its bench, and the datasheet generator (Python) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest suite; inputs that the project writes are in tests/cases, planted faults in tests/faults |
-| doc/ | design notes, failures and design review |
+| doc/ | datasheet, design notes, model, failures and design review |
