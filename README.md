@@ -40,7 +40,10 @@ and the band bank are drawn, and every row simulates their capacitance extractio
 loop and the buffers are schematic, with estimated wire loads on the routes between blocks, so
 signoff reports each row as met on the schematic. Corners: tt (27 C, 1.2 V), ss_cold (-20 C,
 1.08 V, wcs passives), ss_hot (85 C, 1.08 V, wcs passives) and ff_cold (-20 C, 1.32 V, bcs
-passives). Mismatch rows use six fixed-seed samples at ss_cold and ss_hot.
+passives). Mismatch rows use six fixed-seed samples at ss_cold and ss_hot. The model's rows
+(phase_noise, model_agreement and phase_noise_typ) come from `signoff sim` of the bench model at
+each corner, described in `doc/model.rst`; the datasheet, `doc/datasheet.rst`, holds every row at
+every corner with its curves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -56,8 +59,9 @@ passives). Mismatch rows use six fixed-seed samples at ss_cold and ss_hot.
 | pushing (MHz/V) | at most 150 | 93.3 | 122.5 | 96.4 | 75.1 | met |
 | iref_step_overshoot (%) | at most 25 | 3.6 | 1.9 | 2.4 | 2.3 | met |
 | line_q, line_z0_ohm, line_swf | 4.9 to 5.1, 49 to 51, 2.16 to 2.24 | 5.00, 50.46, 2.210 | | | | met |
-| phase_noise (dBc/Hz) | at most -100 | | | | | model not built |
-| model_agreement (%) | at most 1 | | | | | model not built |
+| phase_noise, Leeson estimate of the model (dBc/Hz) | at most -100 | -107.8 | -106.6 | -105.0 | -108.8 | met |
+| model_agreement (%) | at most 1 | 0.055 | 0.087 | 0.122 | 0.073 | met |
+| phase_noise_typ, stretch (dBc/Hz) | at most -107 | -107.8 | | | | met |
 | lowq_pout, stretch (dBm) | at least -26 | no start | | | | not met |
 
 The drawn blocks have their own configurations. Each row's bench also holds the schematic level
