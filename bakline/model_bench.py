@@ -105,7 +105,7 @@ def drive_deck(folder, includes, index, steal, freq):
         stream.write(text)
     return write_deck(folder, f"model_drive_s{index}", includes,
                       [(".param steal", f".param steal = {steal:.6g}"),
-                       (".param fdrive", f".param fdrive = {freq:.6g}")], template)
+                       (".param fdrive", f".param fdrive = {freq:.9g}")], template)
 
 
 # Runs

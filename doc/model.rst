@@ -121,8 +121,8 @@ Results
 -------
 
 The bench was run once at each corner with ``signoff sim signoff/bakline.toml model``, on the
-model bench of commit fcb03b5 (the tt run also with the shared ngspice runner of the following
-commit, which changes no figure). The drawn core, tail mirror and bank are extracted; the level loop
+model bench of commit fcb03b5 (the tt run with the shared ngspice runner of commit 346c644, which
+changes no figure). The drawn core, tail mirror and bank are extracted; the level loop
 and the buffers are schematic. The amplitudes are per node, peak; the osc amplitude is half the
 differential one of the bench's own transient.
 
