@@ -120,29 +120,30 @@ it exit non-zero without a figure.
 Results
 -------
 
-The bench was run once at each corner with ``signoff sim signoff/bakline.toml model``, on the
-model bench of commit fcb03b5 (the tt run with the shared ngspice runner of commit 346c644, which
-changes no figure). The drawn core, tail mirror and bank are extracted; the level loop
+These figures come from the bench model of the ``.ci/run`` on a clean clone of commit 6e1ae72.
+Runs of ``signoff sim signoff/bakline.toml model``, one corner at a time on the bench of commit
+fcb03b5, gave the same figures. The drawn core, tail mirror and bank are extracted; the level loop
 and the buffers are schematic. The amplitudes are per node, peak; the osc amplitude is half the
 differential one of the bench's own transient.
 
-==========================  ========  ========  ========  ========
-Figure                      tt        ss_cold   ss_hot    ff_cold
-==========================  ========  ========  ========  ========
-model frequency, GHz        5.1977    5.0447    5.0483    5.3544
-osc frequency, GHz          5.1949    5.0403    5.0422    5.3505
-freq_error_pct              0.055     0.087     0.122     0.073
-small-signal, osc bias, GHz 5.1914    5.0503    5.0537    5.3374
-model amplitude, V          0.255     0.207     0.202     0.275
-osc amplitude, V            0.252     0.213     0.210     0.266
-tail current, mA            1.59      1.72      1.92      1.43
-steal, uA                   234       183       158       275
-node capacitance, fF        1001      1067      1065      939
-Q                           4.60      4.41      4.36      4.79
-noise factor F              3.14      3.35      3.21      3.24
-P_s, mW                     0.496     0.349     0.337     0.538
-pn_dbc at 1 MHz (estimate)  -107.8    -106.6    -105.0    -108.8
-==========================  ========  ========  ========  ========
+============================  ========  ========  ========  ========
+Figure                        tt        ss_cold   ss_hot    ff_cold
+============================  ========  ========  ========  ========
+model frequency, GHz          5.1977    5.0447    5.0483    5.3544
+osc frequency, GHz            5.1949    5.0403    5.0422    5.3505
+freq_error_pct                0.055     0.087     0.122     0.073
+small-signal, osc bias, GHz   5.1914    5.0503    5.0537    5.3374
+model amplitude, V            0.255     0.207     0.202     0.275
+osc amplitude, V              0.252     0.213     0.210     0.266
+tail current, mA              1.59      1.72      1.92      1.43
+steal, uA                     234       183       158       275
+node capacitance, fF          1001      1067      1065      939
+Q                             4.60      4.41      4.36      4.79
+noise factor F                3.14      3.35      3.21      3.24
+P_s, mW                       0.496     0.349     0.337     0.538
+pn_dbc at 1 MHz (estimate)    -107.8    -106.6    -105.0    -108.8
+============================  ========  ========  ========  ========
+
 
 The model's frequency lies 0.05% to 0.12% above the transient's, within the 1% of model_agreement
 at every corner, and its amplitude within 4%. Without the amplitude, the small-signal resonance at

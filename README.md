@@ -35,15 +35,15 @@ transmission lines.
 ## Results
 
 Every figure below comes from the `signoff run signoff/bakline.toml` of one `.ci/run` on a clean
-clone (deterministic: fixed mismatch seeds and a seeded start-up kick). The core, the tail mirror
+clone of commit 6e1ae72 (deterministic: fixed mismatch seeds and a seeded start-up kick). The core, the tail mirror
 and the band bank are drawn, and every row simulates their capacitance extractions. The amplitude
 loop and the buffers are schematic, with estimated wire loads on the routes between blocks, so
 signoff reports each row as met on the schematic. Corners: tt (27 C, 1.2 V), ss_cold (-20 C,
 1.08 V, wcs passives), ss_hot (85 C, 1.08 V, wcs passives) and ff_cold (-20 C, 1.32 V, bcs
 passives). Mismatch rows use six fixed-seed samples at ss_cold and ss_hot. The model's rows
-(phase_noise, model_agreement and phase_noise_typ) come from `signoff sim` of the bench model at
-each corner, described in `doc/model.rst`; the datasheet, `doc/datasheet.rst`, holds every row at
-every corner with its curves.
+(phase_noise, model_agreement and phase_noise_typ) come from the bench model of the same run,
+described in `doc/model.rst`. The datasheet, `doc/datasheet.rst`, holds every row at every corner
+with the branch currents and the curves of that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -109,7 +109,10 @@ specification's ranges (`crossings/`, outside CI). `make lines` regenerates the 
 rows in `signoff/bakline.toml`, and the drawn blocks with their DRC, LVS, extraction and own rows in
 `signoff/bakline_core.toml`, `bakline_bank.toml` and `bakline_tail.toml`. Only a run that ends
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in
-`signoff/pending`, so bakline is not signed off yet. A whole `.ci/run` on a clean clone took 38 minutes on 8 cores, most of it in the band sweep (eight 30 ns transients at each corner, run as two groups of four) and the planted faults.
+`signoff/pending`. In the run on commit 6e1ae72, `signoff/bakline.toml` ended SIGNOFF PASS and the
+three block configurations SIGNOFF OPEN, so bakline as a whole is not signed off yet. That whole
+`.ci/run` on a clean clone took 41 minutes on 8 cores, most of it in the band sweep (eight 30 ns
+transients at each corner, run as two groups of four), the model bench and the planted faults.
 
 ## Layout of the repository
 
