@@ -300,6 +300,17 @@ def new_figure():
     return plt.subplots(figsize=FIGURE_SIZE)
 
 
+def finish(figure, axes, xlabel, ylabel, title, legend=None):
+    """Label the axes, add the legend where asked, and fit the figure."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    if legend:
+        axes.legend(loc=legend)
+    figure.tight_layout()
+    return figure
+
+
 def band_figure(run):
     """Frequency against band code at every corner."""
     figure, axes = new_figure()
@@ -316,13 +327,9 @@ def band_figure(run):
     axes.annotate(f"{measure.TARGET_GHZ:.2f} GHz", (codes[-1], measure.TARGET_GHZ),
                   textcoords="offset points", xytext=(0, 4), ha="right", color="grey")
     axes.set_xticks(codes)
-    axes.set_xlabel("band code")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Frequency against band code")
     axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    return figure
+    return finish(figure, axes, "band code", "frequency (GHz)",
+                  "Frequency against band code", legend="best")
 
 
 def startup_figure(path, corner, vdd, startup_ns):
@@ -352,12 +359,8 @@ def startup_figure(path, corner, vdd, startup_ns):
     axes.axvline(arrival * 1e9, color="tab:green", linestyle="--", linewidth=0.8,
                  label=f"90% after {startup_ns:.2f} ns")
     axes.set_xlim(0, min(time[-1], edge + 3 * startup_ns * 1e-9) * 1e9)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("voltage (V)")
-    axes.set_title(f"Start-up at {corner}")
-    axes.legend(loc="upper left")
-    figure.tight_layout()
-    return figure
+    return finish(figure, axes, "time (ns)", "voltage (V)",
+                  f"Start-up at {corner}", legend="upper left")
 
 
 def output_spectrum(path):
@@ -391,12 +394,9 @@ def spectrum_figure(path):
     axes.plot(freqs[shown] * 1e-9, level[shown], linewidth=0.8)
     axes.set_xlim(0, SPECTRUM_GHZ)
     axes.set_ylim(SPECTRUM_FLOOR_DBM, level[strongest] + 10)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("outp (dBm into 50 ohm)")
-    axes.set_title("Output spectrum at tt, last 10 ns, Hann window")
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    return figure
+    return finish(figure, axes, "frequency (GHz)", "outp (dBm into 50 ohm)",
+                  "Output spectrum at tt, last 10 ns, Hann window")
 
 
 def step_figure(path):
@@ -422,12 +422,9 @@ def step_figure(path):
     axes.axhline(figures["amplitude_after_v"], color="grey", linestyle="--", linewidth=0.8)
     axes.axvline(step.STEP_AT * 1e9, color="black", linestyle="--", linewidth=0.8,
                  label="iref +10%")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("differential amplitude (V)")
-    axes.set_title(f"Amplitude-loop step at tt, overshoot {figures['overshoot_pct']:.1f}%")
-    axes.legend(loc="lower right")
-    figure.tight_layout()
-    return figure
+    return finish(figure, axes, "time (ns)", "differential amplitude (V)",
+                  f"Amplitude-loop step at tt, overshoot {figures['overshoot_pct']:.1f}%",
+                  legend="lower right")
 
 
 def phase_noise_figure(run):
@@ -449,13 +446,9 @@ def phase_noise_figure(run):
         axes.semilogx(OFFSETS, noise, linestyle=LINES[corner], label=corner)
 
     axes.set_xlim(OFFSETS[0], OFFSETS[-1])
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("phase noise, Leeson estimate (dBc/Hz)")
-    axes.set_title("Phase noise, Leeson estimate of the model")
     axes.grid(alpha=0.3, which="both")
-    axes.legend()
-    figure.tight_layout()
-    return figure
+    return finish(figure, axes, "offset (Hz)", "phase noise, Leeson estimate (dBc/Hz)",
+                  "Phase noise, Leeson estimate of the model", legend="best")
 
 
 def supply_table(run, run_name):
