@@ -184,9 +184,10 @@ def test_drive_reading_gives_a_known_admittance(tmp_path):
         "i(vsense_p)": current, "i(vsense_n)": -current, "v(xdut.gp)": 0.4 + 0.6 * voltage,
         "v(xdut.gn)": 0.4 - 0.6 * voltage, "i(v.xdut.vxcore_tail)": np.full(time.size, 2e-3)})
     admittance, tail, ratio = model_bench.read_drive(str(tmp_path), 0, 0, freq)
-    print(f"read {admittance.real * 1e3:.4f} mS, {admittance.imag / (2 * np.pi * freq) * 1e15:.2f} fF")
+    found_capacitance = admittance.imag / (2 * np.pi * freq)
+    print(f"read {admittance.real * 1e3:.4f} mS, {found_capacitance * 1e15:.2f} fF")
     assert admittance.real == pytest.approx(conductance, rel=1e-3)
-    assert admittance.imag / (2 * np.pi * freq) == pytest.approx(capacitance, rel=1e-3)
+    assert found_capacitance == pytest.approx(capacitance, rel=1e-3)
     assert tail == pytest.approx(2e-3)
     assert ratio == pytest.approx(0.6, rel=1e-3)
 
