@@ -1,6 +1,5 @@
 """Band selection over the eight codes"""
 import os
-import re
 import sys
 
 from bakline import measure, ngspice, raw
