@@ -1,6 +1,4 @@
 """Oscillator model of bakline"""
-import math
-
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
@@ -174,7 +172,3 @@ def signal_power(amplitude, tank_conductance):
 
 def kelvin(celsius):
     return celsius + CELSIUS
-
-
-def decibels(value):
-    return 10 * math.log10(value)

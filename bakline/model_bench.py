@@ -155,19 +155,23 @@ class Pool:
 
 # Readings
 
+def held_node(plot, positive, negative):
+    """Per-node admittance under a 1 A differential drive, without the choke that holds it."""
+    freq = np.real(plot["frequency"])
+    return 2 / (plot[positive] - plot[negative]) - 2 / (1j * 2 * np.pi * freq * CHOKE)
+
+
 def read_start(folder):
     """Line odd-mode admittance, node admittance at the start-up bias and the passive node's."""
     plot = raw.last_plot(os.path.join(folder, "model_start.raw"), "ac")
-    freq = np.real(plot["frequency"])
-    choke = 2 / (1j * 2 * np.pi * freq * CHOKE)
     y11 = -plot["i(vline_a)"]
     y21 = -plot["i(vline_b)"]
     abcd = model.abcd_from_y(y11, y21, y21, y11)
     return {
-        "freq": freq,
+        "freq": np.real(plot["frequency"]),
         "line": model.odd_mode_admittance(*abcd),
-        "node": 2 / (plot["v(node_p)"] - plot["v(node_n)"]) - choke,
-        "passive": 2 / (plot["v(passive_p)"] - plot["v(passive_n)"]) - choke,
+        "node": held_node(plot, "v(node_p)", "v(node_n)"),
+        "passive": held_node(plot, "v(passive_p)", "v(passive_n)"),
     }
 
 
@@ -274,12 +278,21 @@ def solve(start_data, loop, drives, drive_freq, temperature, noise=None):
     result["q"] = model.tank_q(freq, tank, f0)
     result["signal_power_w"] = model.signal_power(amplitude, tank_conductance)
     result["temperature_k"] = temperature
+    result["line_conductance_s"] = model.interpolate(freq, line, f0).real
+    result["tank_conductance_s"] = tank_conductance
     if noise is not None:
-        result["noise_factor"] = model.noise_factor(
-            noise, model.interpolate(freq, line, f0).real, tank_conductance, temperature)
-        result["pn_dbc"] = float(model.leeson(f0, result["q"], result["noise_factor"],
-                                              result["signal_power_w"], temperature))
+        add_noise(result, noise)
     return result
+
+
+def add_noise(result, noise):
+    """Noise factor and Leeson estimate from the node's odd-mode noise at the solved point."""
+    temperature = result["temperature_k"]
+    result["noise_factor"] = model.noise_factor(noise, result["line_conductance_s"],
+                                                result["tank_conductance_s"], temperature)
+    result["pn_dbc"] = float(model.leeson(result["freq_ghz"] * 1e9, result["q"],
+                                          result["noise_factor"], result["signal_power_w"],
+                                          temperature))
 
 
 def main():
@@ -328,11 +341,10 @@ def main():
         for deck in decks:
             check_pins(deck, OPEN_PINS)
         pool.run(decks)
-        result = solve(start_data, loop, drives, drive_freq, temperature, read_noise(folder))
+        add_noise(result, read_noise(folder))
         result["branch_ma"] = read_bias(folder)
         bias = raw.last_plot(os.path.join(folder, "model_bias.raw"), "ac")
-        bias_node = 2 / (bias["v(node_p)"] - bias["v(node_n)"]) \
-            - 2 / (1j * 2 * np.pi * np.real(bias["frequency"]) * CHOKE)
+        bias_node = held_node(bias, "v(node_p)", "v(node_n)")
         result["f_small_ghz"] = model.resonance(start_data["freq"], start_data["line"],
                                                 bias_node) / 1e9
 
