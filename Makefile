@@ -11,7 +11,7 @@ export KLAYOUT_PATH
 
 CORNER ?= tt
 
-.PHONY: all deps osc model gds rules plot test pytest signoff lines design-benches crossings datasheet clean
+.PHONY: all deps osc model gds extract rules plot test pytest signoff lines design-benches crossings datasheet clean
 
 all: osc
 
@@ -28,12 +28,12 @@ lines:
 	$(PYTHON) design/line.py
 
 # Run osc at tt and plot it
-osc: $(STAMP)
+osc: $(STAMP) extract
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0 --out build/osc_tt
 	$(PYTHON) -m bakline.plot build/osc_tt/spec/osc/tt/osc.raw build/osc_tt.png
 
 # Print the model's frequency, amplitude and phase-noise estimate at one corner (CORNER=tt)
-model: $(STAMP) gds
+model: $(STAMP) extract
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
 
 # Draw the core, the bank and the tail mirror from their scripts; they are always redrawn, so a patched script takes effect
@@ -42,6 +42,15 @@ gds:
 	$(KLAYOUT) -zz -r layout/bakline_core.py
 	$(KLAYOUT) -zz -r layout/bakline_bank.py
 	$(KLAYOUT) -zz -r layout/bakline_tail.py
+
+# Extract the drawn blocks with Magic and merge each device's parallel fingers for the benches
+DRAWN := bakline_core bakline_tail bakline_bank
+extract: gds
+	mkdir -p build/merged
+	$(SIGNOFF) extract $(CONFIG) $(DRAWN)
+	for cell in $(DRAWN); do \
+	  $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # Check latch-up and wide-metal spacing on every drawn GDS
 rules: gds
@@ -55,7 +64,7 @@ pytest: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration, and fail if any one fails
-signoff: $(STAMP)
+signoff: $(STAMP) extract
 	@status=0; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -64,7 +73,7 @@ signoff: $(STAMP)
 test: pytest gds rules signoff
 
 # Design benches with no row; their printed results are recorded in doc/design.rst
-design-benches: $(STAMP)
+design-benches: $(STAMP) extract
 	$(SIGNOFF) sim $(CONFIG) core_ac --corner tt,ss_cold,ss_hot,ff_cold --out build/core_ac
 	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold --out build/headroom
 	$(SIGNOFF) sim $(CONFIG) bank_branch --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_branch
@@ -73,7 +82,7 @@ design-benches: $(STAMP)
 
 # Run osc, band and each block's shortest bench once at the crossings; the results go in doc/design.rst
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold
-crossings: $(STAMP) gds
+crossings: $(STAMP) extract
 	$(SIGNOFF) sim crossings/bakline.toml osc --corner $(CROSSINGS) --samples 0 --out build/crossings/osc
 	$(SIGNOFF) sim crossings/bakline.toml band --corner $(CROSSINGS) --samples 0 --out build/crossings/band
 	$(SIGNOFF) sim crossings/bakline_core.toml core_gain --corner $(CROSSINGS) --samples 0 --out build/crossings/core_gain
