@@ -47,7 +47,7 @@ gds:
 DRAWN := bakline_core bakline_tail bakline_bank
 extract: gds
 	mkdir -p build/merged
-	$(SIGNOFF) extract $(CONFIG) $(DRAWN)
+	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
 	for cell in $(DRAWN); do \
 	  $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done

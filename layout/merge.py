@@ -106,7 +106,7 @@ def merge(text):
             "ps": second_perimeter / count,
         }
         params = " ".join(f"{key}={text}" for key, text in sizes)
-        geometry = " ".join(f"{key}={areas[key]:.6g}" for key in AREAS)
+        geometry = " ".join(f"{key}={areas[key]:.10g}" for key in AREAS)
         out.append(f"{group['name']} {first} {gate} {second} {bulk} {model} {geometry} "
                    f"{params} m={count}")
     return "\n".join(out) + "\n"
