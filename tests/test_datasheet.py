@@ -64,6 +64,14 @@ def test_table_header(tmp_path):
     assert "extracted (capacitance only)" in text
 
 
+def test_run_is_named_by_its_project_folder(tmp_path):
+    print("a run in a machine's temporary folder is named build/signoff/bakline")
+    run = tmp_path / "clone" / "build" / "signoff" / "bakline"
+    run.mkdir(parents=True)
+    label = datasheet.run_label(run, datasheet.project_root(run))
+    assert label == "build/signoff/bakline"
+
+
 def test_table_corners_units_and_limits(tmp_path):
     text = table(tmp_path)
     assert table_row(text, "pout") == ["-14.44", "-16.04", "-17.24", "-13.65", "dBm",
