@@ -1,21 +1,29 @@
 bakline band bank binary weighting at 5.2 GHz
 
-* one bank for each code, each on its own line and driven across its tank nodes
+* one bank for each code, each driven across its tank nodes and held at DC by chokes
 Xcode0 vdd 0 xp0 xn0 code0_band2 code0_band1 code0_band0 bakline_bank
-Xline0 xp0 xn0 line_q5
+Lhold_p0 xp0 tank_dc 1u
+Lhold_n0 xn0 tank_dc 1u
 Idrive0 xn0 xp0 dc 0 ac 1
 Xcode1 vdd 0 xp1 xn1 code1_band2 code1_band1 code1_band0 bakline_bank
-Xline1 xp1 xn1 line_q5
+Lhold_p1 xp1 tank_dc 1u
+Lhold_n1 xn1 tank_dc 1u
 Idrive1 xn1 xp1 dc 0 ac 1
 Xcode2 vdd 0 xp2 xn2 code2_band2 code2_band1 code2_band0 bakline_bank
-Xline2 xp2 xn2 line_q5
+Lhold_p2 xp2 tank_dc 1u
+Lhold_n2 xn2 tank_dc 1u
 Idrive2 xn2 xp2 dc 0 ac 1
 Xcode4 vdd 0 xp4 xn4 code4_band2 code4_band1 code4_band0 bakline_bank
-Xline4 xp4 xn4 line_q5
+Lhold_p4 xp4 tank_dc 1u
+Lhold_n4 xn4 tank_dc 1u
 Idrive4 xn4 xp4 dc 0 ac 1
 
-* supply and static band levels
+* supply, tank common mode and static band levels
+* The tank nodes touch only MIM plates and wiring, so their DC level reaches no device and the steps
+* read the same at 0 V and at vdd. The chokes hold them at the core's drain level at full tail, which
+* is vdd less the PMOS V_SG (0.68 V to 0.79 V over the corners).
 Vdd vdd 0 {vdd}
+Vtank tank_dc 0 {vdd - 0.72}
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
@@ -38,13 +46,13 @@ set num_threads=1
 ac lin 1 5.2e9 5.2e9
 let omega = 2 * pi * 5.2e9
 
-* node capacitance per node against the odd-mode virtual ground, the line included
+* node capacitance per node against the odd-mode virtual ground, the chokes included
 let c0 = imag(2 / (v(xp0) - v(xn0))) / omega * 1e15
 let c1 = imag(2 / (v(xp1) - v(xn1))) / omega * 1e15
 let c2 = imag(2 / (v(xp2) - v(xn2))) / omega * 1e15
 let c4 = imag(2 / (v(xp4) - v(xn4))) / omega * 1e15
 
-* on minus off of each branch, the line cancels in each difference
+* on minus off of each branch, the chokes cancel in each difference
 let branch1_step_ff = real(c0 - c1)
 let branch2_step_ff = real(c0 - c2)
 let branch4_step_ff = real(c0 - c4)

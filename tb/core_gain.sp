@@ -1,11 +1,17 @@
 bakline core loop gain at 5.2 GHz at full tail
 
-* core on its tail and level loop, held at its operating point by a choke across the drains
+* core on its tail, held at its operating point by a choke across the drains
 Xcore vdd 0 tail ngate xp xn gp gn bakline_core
 Xtail vdd 0 iref en tail nbias ngate ctrl bakline_tail
-Xlevel vdd 0 nbias en gp gn ctrl bakline_level
 Lchoke xp xn 1u
 Idrive xn xp dc 0 ac 1
+
+* detector gate load of the level loop
+* The row is taken at full tail, so ctrl is left to the tail alone and the detector stands in as its
+* input capacitance at 5.2 GHz (7.72 fF to 8.14 fF over the corners, the largest taken). Its 20 kohm
+* common-mode arms are left out, which reads the loop gain under 0.2% high.
+Cdetector_gp gp 0 8.14f
+Cdetector_gn gn 0 8.14f
 
 * estimated wire loads of the bias routes
 Cwire_gp gp 0 3f

@@ -1,13 +1,9 @@
 bakline tail mirror error at full setting
 
-* tail mirror with its level loop, tail node held at 0.19 V, the least level in oscillation
+* tail mirror alone at zero steal, so ctrl takes the whole feed
+* tail node held at 0.19 V, the least level in oscillation
 Xtail vdd 0 iref en tail nbias ngate ctrl bakline_tail
-Xlevel vdd 0 nbias en gate_p gate_n ctrl bakline_level
 Vhold tail 0 0.19
-
-* detector gates biased from ngate as the core's NMOS gates are, with no swing
-Rgate_p ngate gate_p 5k
-Rgate_n ngate gate_n 5k
 
 * estimated wire loads of the bias routes
 Cwire_nbias nbias 0 30f
