@@ -80,9 +80,12 @@ def merge(text):
             sides = (("ad", "pd"), ("as", "ps"))
         else:
             sides = (("as", "ps"), ("ad", "pd"))
+        width = value(params["w"])
         for target, (area, perimeter) in zip(("first", "second"), sides):
             group[target][0] += params[area] * count
-            group[target][1] += params[perimeter] * count
+            # PSP takes the gate edge (w) off each finger's perimeter and clips the rest at zero,
+            # so a finger that Magic left at zero adds no STI edge and must not take w off the others
+            group[target][1] += max(params[perimeter], width) * count
 
     out = []
     for item in order:

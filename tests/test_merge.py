@@ -46,9 +46,21 @@ def test_swapped_finger_keeps_areas_on_their_nets(merged):
     nets, _, params = merged["X0"]
     assert (nets[0], nets[2]) == ("a", "tail")
     assert params["ad"] == pytest.approx((0.38 + 0 + 0.38) * 1e-12 / 3)
-    assert params["pd"] == pytest.approx((2.38 + 0 + 2.38) * 1e-6 / 3)
+    assert params["pd"] == pytest.approx((2.38 + 2.0 + 2.38) * 1e-6 / 3)
     assert params["as"] == pytest.approx((0.68 + 0.38 + 0.38) * 1e-12 / 3)
     assert params["ps"] == pytest.approx((4.68 + 2.38 + 2.38) * 1e-6 / 3)
+
+
+def test_sti_edge_is_kept(merged):
+    print("the model's STI edge, each finger's perimeter less w clipped at zero, adds up as before")
+    _, _, params = merged["X0"]
+    width = params["w"]
+    fingers_a = [2.38e-6, 0.0, 2.38e-6]
+    fingers_tail = [4.68e-6, 2.38e-6, 2.38e-6]
+    assert params["m"] * (params["pd"] - width) == pytest.approx(
+        sum(max(perimeter - width, 0) for perimeter in fingers_a))
+    assert params["m"] * (params["ps"] - width) == pytest.approx(
+        sum(max(perimeter - width, 0) for perimeter in fingers_tail))
 
 
 def test_total_area_is_kept(merged):
