@@ -24,9 +24,10 @@ tail mirror        bakline_tail         100 uA diode reference, 400 uA tail diod
                                         scaled to 80 uA over a 2.7 kohm rppd, part of its current
                                         from vdd)
 amplitude loop     bakline_level        degenerated detector pair on gp and gn against a reference
-                                        pair at their common mode, error current offset by 7 uA and
-                                        mirrored 32 times as a steal from ctrl, 500 fF on the error
-                                        node, steal bound from a low-V_GS diode
+                                        pair at their common mode, error current offset by 1.3 times
+                                        the reference and mirrored 48 times as a steal from ctrl,
+                                        500 fF with a 2 kohm zero on the error node, steal bound from
+                                        a low-V_GS diode
 band bank          bakline_bank         443 fF fixed MIM and branches of 1, 2 and 4 tracking units on
                                         each node, each a 109 fF MIM, a switch and a MOS capacitor,
                                         and the bank's own level reference (see ``doc/bank.rst``)
@@ -85,16 +86,31 @@ Amplitude loop
 The loop holds the tank near 0.40 V to 0.55 V differential peak by stealing current from the tail
 diode in proportion to the amplitude. Two NMOS devices on gp and gn share a source and rectify the
 gate swing, against a matched pair at the gates' common mode (taken through two 20 kohm rppd).
-Each branch has a 500 ohm rppd in its source leg to one 100 uA sink from nbias, so the detector's
+Each branch has a 620 ohm rppd in its source leg to one 100 uA sink from nbias, so the detector's
 gain varies little over the corners. PMOS and NMOS mirrors take the difference of the branch
-currents into a small error diode, which is mirrored 32 times into the steal device on ctrl.
+currents into a small error diode, which is mirrored 48 times into the steal device on ctrl.
 
-The NMOS mirror takes 1.15 times the reference branch's current out of the error node, so no steal
-flows until the detector's difference exceeds about 7 uA. This offset is larger than the
-systematic offset of the mirrors, so the tail starts at its full 4.0 mA, and it sets the lower end
-of the held amplitude. A 500 fF MIM on the error node is the loop's dominant pole. The steal device
-sits on a wide bound device whose gate is a diode fed with 25 uA, so the bound (about 500 uA)
-drops only 50 mV at the 270 uA that ff_cold needs.
+At rest, with no swing on gp and gn, the loop must steal nothing, so that the tail starts at its
+full 4.0 mA. The NMOS mirror takes 1.3 times the reference branch's current out of the error node.
+Where the steal sets in, near 0.3 V on the error node, that leaves an offset of 8 uA (ss) to 12 uA
+(ff_cold) against a mismatch of 2.1 uA to 2.8 uA at one sigma. Most of that mismatch comes from the
+detector and reference pairs, whose size the gate load fixes. The PMOS mirror is 0.6 um long and
+the NMOS mirror 2 um long, so their own mismatch and the different drain voltages of XMPB and XMNB
+at rest cost little of the offset. The offset raises the detector current that the loop must reach
+before it steals, and the 48 times steal device gives that back in held amplitude.
+
+A 500 fF MIM on the error node is the loop's dominant pole. The large mirrors add poles near the
+loop's crossover, so a 2 kohm rppd in series with the MIM places a zero at about 160 MHz, without
+which ff_cold rings. The steal device sits on a wide bound device whose gate is a diode fed with
+25 uA, so the bound (about 500 uA) drops only 57 mV at the 285 uA that ff_cold needs.
+
+The bench ``level_rest`` holds the drawn tail mirror and the loop at their operating point with no
+swing. It reads the steal on ctrl, and the diode feed from a copy of XMPT at its own terminal
+voltages, because XMPT lies inside the drawn block. Its row holds the steal to at most 5% of the
+feed in each of 30 fixed-seed samples at ss_hot and ff_cold. In ``signoff sim`` runs of 30 samples
+before sign-off the worst steal was 0.148% (ss_hot), 0.051% (ff_cold), 0.085% (tt) and 0.006%
+(ss_cold) of the feed. With the loop of 1.15 times and 32 times, 9 of 30 samples exceeded 5% at
+both ss_hot and ff_cold (19.9% and 25.1% at most).
 
 The loop is proportional. It has no integrator, because each integrating loop that was tried either
 settled too slowly at ss or rang at ff_cold (``doc/failures.rst``). The held amplitude therefore

@@ -282,3 +282,40 @@ residue to the open branches, and the bcs MIM corner shrinks the unit step relat
 The unit MIM grew from 8.38 um to 8.46 um square, which raises every step by about 1.1%.
 band_above at the three crossings is now 8.10% to 8.11%, and band_step at ss_cold_high, the widest
 case, is 2.919% against 3%.
+
+Merged fingers lost the STI edge of lumped diffusions
+-----------------------------------------------------
+
+The first merge of the extracted fingers summed each side's perimeter over the fingers and passed
+the mean. osc then ran 0.018% fast at tt and 0.022% fast at ss_hot against Magic's netlist with
+its zero areas made explicit, and the node capacitance at code 4 read 0.38 fF low (``core_ac``).
+PSP with the kit's SWJUNCAP = 3 takes the gate edge (the effective width) off every finger's
+perimeter and clips the rest at zero. Magic puts the perimeter of a shared diffusion on one finger
+and gives the others zero, so each of those fingers adds no STI edge, while the merged mean took
+the width off every finger. The merge now counts a zero perimeter as the finger's width before the
+mean, so each finger's STI edge is kept. osc then agrees within 0.0001% in frequency and 0.0001 dB
+in output power at tt and ss_hot.
+
+Steal at rest over mismatch
+---------------------------
+
+With 30 mismatch samples, 9 at ss_hot and 9 at ff_cold stole more than 5% of the diode feed at
+zero amplitude (19.9% and 25.1% at most, ``level_rest``). The 1.15 ratio of the NMOS mirror gave
+almost no offset: with the error node held where the steal starts, the offset was -0.3 uA at ss_hot
+and +1.3 uA at ff_cold against the 7 uA intended, because the 0.3 um mirrors sat at unequal drain
+voltages (XMPB at 0.8 V to 1.05 V against 0.5 V on XMPA, XMNB at 0.3 V against 0.55 V on XMNA). The
+offset's mismatch was 3.1 uA to 4.5 uA at one sigma.
+
+The mirrors were made longer and larger (PMOS 32 um / 0.6 um, NMOS 2 um long) and the ratio raised
+to 1.3, which gives 8 uA to 12 uA of offset against 2.1 uA to 2.8 uA of mismatch. Three attempts
+failed on the way:
+
+- Larger mirrors with a 64 times steal and 500 fF on the error node rang at ff_cold with a period of
+  about 5.5 ns, and iref_step failed its settle check. The mirrors' own poles caused it, since they
+  rang at 32 times and with no offset too.
+- Medium mirrors (PMOS 24 um / 0.45 um, NMOS 4.5 um / 0.6 um) at 1.33 and 32 times held ss_hot 8%
+  high at 0.459 V and still rang at ff_cold.
+- 750 fF or 1 pF on the error node settled by 20 ns to 25 ns, with a late and slowly decaying steal.
+
+A 2 kohm rppd in series with the 500 fF MIM adds a zero at about 160 MHz, which settles ff_cold by
+12 ns. A 64 times steal still rang, and 32 times held ss_hot 6% high, so the steal is 48 times.
