@@ -90,7 +90,8 @@ def drive_deck(folder, includes, index, steal, freq):
     """One deck a steal, which drives the node at every amplitude in turn."""
     lines = []
     for number, amplitude in enumerate(AMPLITUDES):
-        lines += [f"alterparam amplitude = {amplitude}", "reset",
+        # reset drops the options of the option command, so gear is set again after it
+        lines += [f"alterparam amplitude = {amplitude}", "reset", "option method=gear reltol=1e-4",
                   f"tran 2p {DRIVE_STOP:g} 0 2p",
                   f"write model_drive_s{index}_a{number}.raw v(node_p) v(node_n) i(vsense_p) "
                   f"i(vsense_n) v(xdut.gp) v(xdut.gn) i(v.xdut.vxcore_tail)"]

@@ -34,9 +34,11 @@ option method=gear reltol=1e-4
 save v(line_p) v(line_n)
 
 * each code from a cold start, one raw file a code
+* reset drops the options of the option command and falls back to trap, so set them again
 foreach band_code 0 1 2 3 4 5 6 7
   alterparam code = $band_code
   reset
+  option method=gear reltol=1e-4
   tran 2p 30n 0 2p
   write band_code{$band_code}.raw v(line_p) v(line_n)
 end

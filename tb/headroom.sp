@@ -65,6 +65,7 @@ save v(line_p) v(line_n) v(outp) v(outn) v(xdut.tail) v(xdut.ngate) i(v.xdut.vta
 foreach band_code 0 4 7
   alterparam code = $band_code
   reset
+  option method=gear reltol=1e-4
   tran 2p 40n 0 2p
   write headroom_code{$band_code}.raw v(line_p) v(line_n) v(outp) v(outn) v(xdut.tail) v(xdut.ngate) i(v.xdut.vtail) i(v.xdut.vcore) i(v.xdut.vbufp) i(v.xdut.vbufn) v(xdut.ctrl)
 

@@ -30,9 +30,11 @@ Vband0 band0 0 0
 set num_threads=1
 option method=gear reltol=1e-4
 save v(node_p) v(node_n) i(vsense_p) i(vsense_n) v(xdut.gp) v(xdut.gn) i(v.xdut.vxcore_tail)
+* reset drops the options of the option command and falls back to trap, so set them again
 foreach level 0.3
   alterparam amplitude = $level
   reset
+  option method=gear reltol=1e-4
   tran 1p 4n 0 1p
   write model_drive.raw v(node_p) v(node_n) i(vsense_p) i(vsense_n) v(xdut.gp) v(xdut.gn) i(v.xdut.vxcore_tail)
 end

@@ -35,8 +35,10 @@ tran 2p 30n 0 2p
 write push_low.raw v(line_p) v(line_n)
 
 * rerun from a cold start at the upper supply
+* reset drops the options of the option command and falls back to trap, so set them again
 alterparam vsupply = vdd_high
 reset
+option method=gear reltol=1e-4
 tran 2p 30n 0 2p
 write push_high.raw v(line_p) v(line_n)
 .endc
