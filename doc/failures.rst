@@ -319,3 +319,29 @@ failed on the way:
 
 A 2 kohm rppd in series with the 500 fF MIM adds a zero at about 160 MHz, which settles ff_cold by
 12 ns. A 64 times steal still rang, and 32 times held ss_hot 6% high, so the steal is 48 times.
+
+Integration method lost at reset
+--------------------------------
+
+The band, push, headroom and model drive decks set method=gear with the option command and rerun
+the circuit after ``reset``. ``reset`` restores ngspice's default options, so every band code, the
+upper push supply, the headroom codes and the model's drive runs used trapezoidal integration,
+while the lower push supply and osc used gear. At the 2 ps step the two methods differ by 0.055% to
+0.076% in frequency, so pushing read 94.3 MHz/V at tt and 102.8 MHz/V at ss_hot against 80.0 MHz/V
+and 89.5 MHz/V with gear in both runs (``push``, scratch runs on the merged extraction). Each deck
+now sets the option again after every ``reset``, and the band frequencies fell by about 0.06%.
+
+Stepped band and one-run push
+-----------------------------
+
+Stepping the code, or the supply, on a running oscillator was tried to cut band and push to one
+transient each. With 40 ns plateaus the codes landed between -0.18% and +10.3% from the cold
+starts at tt and ss_hot, and several of those plateaus passed the settle check. A unit switched
+in discharges its plate and MOS capacitor through the 40 kohm plate resistor, and every step pulls
+the bank's level reference down by up to 0.2 V, which recovers over about 100 ns. The envelope is
+flat within about 10 ns of a step, so the amplitude check does not see the remaining frequency
+error. Any order of the codes switches bit 1 in at least once and bit 0 in at least twice, so a
+stepped band within 0.02% of the cold starts would run about 460 ns against 240 ns for the eight
+cold starts. After a supply step the frequency falls by 0.07% over 80 ns, and a single push run as
+long as the two cold starts gave 94 MHz/V at tt against 80 MHz/V. Both benches keep their cold
+starts.
