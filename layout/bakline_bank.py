@@ -65,7 +65,7 @@ def boxes(cell, name):
 # Unit array, drawn for the xp half at negative x and mirrored for xn
 PITCH = 11.4
 BRANCH = [2, 2, 1, 0, 1, 2, 2]
-MIM = 8.46
+MIM = 8.75
 MIM_X = -33.88
 SWITCH_X = -21.8
 SWITCH_SHIFT = 1.0
