@@ -80,14 +80,15 @@ design-benches: $(STAMP) extract
 	$(SIGNOFF) sim $(CONFIG) bank_compare --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_compare
 	$(SIGNOFF) sim $(CONFIG) enable --corner ss_cold,ss_hot --out build/enable
 
-# Run osc, band and each block's shortest bench once at the crossings; the results go in doc/design.rst
+# Run osc, band and each block's shortest bench once at the crossings; the results go in doc/design.rst.
+# A row missed at a crossing does not stop the others, since rows such as freq_typ hold at tt only
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold
 crossings: $(STAMP) extract
-	$(SIGNOFF) sim crossings/bakline.toml osc --corner $(CROSSINGS) --samples 0 --out build/crossings/osc
-	$(SIGNOFF) sim crossings/bakline.toml band --corner $(CROSSINGS) --samples 0 --out build/crossings/band
-	$(SIGNOFF) sim crossings/bakline_core.toml core_gain --corner $(CROSSINGS) --samples 0 --out build/crossings/core_gain
-	$(SIGNOFF) sim crossings/bakline_tail.toml tail_mirror --corner $(CROSSINGS) --samples 0 --out build/crossings/tail_mirror
-	$(SIGNOFF) sim crossings/bakline_bank.toml bank_steps --corner $(CROSSINGS) --samples 0 --out build/crossings/bank_steps
+	-$(SIGNOFF) sim crossings/bakline.toml osc --corner $(CROSSINGS) --samples 0 --out build/crossings/osc
+	-$(SIGNOFF) sim crossings/bakline.toml band --corner $(CROSSINGS) --samples 0 --out build/crossings/band
+	-$(SIGNOFF) sim crossings/bakline_core.toml core_gain --corner $(CROSSINGS) --samples 0 --out build/crossings/core_gain
+	-$(SIGNOFF) sim crossings/bakline_tail.toml tail_mirror --corner $(CROSSINGS) --samples 0 --out build/crossings/tail_mirror
+	-$(SIGNOFF) sim crossings/bakline_bank.toml bank_steps --corner $(CROSSINGS) --samples 0 --out build/crossings/bank_steps
 
 # Draw the datasheet figures and write its results table from the whole sign-off run
 datasheet: $(STAMP)

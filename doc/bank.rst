@@ -158,7 +158,7 @@ Sizes
 Device              Size                                              Count per node
 ==================  ================================================  ====================
 fixed MIM           cap_cmim w=20u l=14.75u (443 fF at tt)            1
-unit MIM            cap_cmim w=8.46u l=8.46u (108.7 fF at tt)         7
+unit MIM            cap_cmim w=8.75u l=8.75u (116 fF at tt)           7
 unit switch         sg13_lv_nmos w=20u l=0.13u ng=10                  7
 unit MOS capacitor  sg13_lv_nmos w=30.2u l=0.3u ng=7                  7
 switch gate         rhigh w=0.5u l=40u (about 110 kohm)               3
@@ -167,21 +167,21 @@ inverter            sg13_lv_nmos 0.5u/0.13u, sg13_lv_pmos 1u/0.13u    9 (shared 
 level reference     see ``design/bakline_bank.sp``                    1 (shared)
 ==================  ================================================  ====================
 
-The fixed MIM is retuned with its l, at 30 fF per um, so that code 4 sits at 5.20 GHz in ``osc``
-at tt with the extracted core and bank and the amplitude loop. With the revised loop it went from
-l=14.4u to l=14.75u, and ``osc`` at tt gave 5.2009 GHz (``signoff sim``, schematic tail). With the
-larger unit MIM below, the sign-off run gives 5.1949 GHz. The
-schematic bank holds no plate wiring and runs about 2% high. Every unit MIM, switch and MOS capacitor is its
-own instance, so each gets its own mismatch draw. The switch has an even finger count, so its
-drains, on the plate, are the inner diffusions. Its fingers are 2 um wide, because Magic extracts
-each finger as a device and 1 um fingers made the macro's transients 3.4 times slower than on the
-schematic (``doc/failures.rst``).
+The fixed MIM is retuned with its l, at 30 fF per um, so that code 4 sits near 5.20 GHz in ``osc``
+at tt with the extracted core and bank and the amplitude loop. Every unit MIM, switch and MOS
+capacitor is its own instance, so each gets its own mismatch draw. The switch has an even finger
+count, so its drains, on the plate, are the inner diffusions. Its fingers are 2 um wide, because
+1 um fingers made the macro's transients 3.4 times slower when every finger was simulated as its own
+device (``doc/failures.rst``).
 
 The unit MIM was 8.38 um square until the crossings with bcs passives (ff_hot_low, ss_bcs_cold,
-ss_bcs_hot) gave band_above of 7.99% to 8.01% on the extracted bank. At 8.46 um, band_above at
-ff_hot_low is 8.10% and band_step at ss_cold_high 2.92% (``make crossings`` band, those two
-crossings), and ``bank_steps`` on the extracted bank gives a weight error of 2.50% at tt, 2.40% at
-ss_cold, 2.42% at ss_hot and 2.60% at ff_cold.
+ss_bcs_hot) gave band_above of 7.99% to 8.01% on the extracted bank, and then 8.46 um. Both sizes
+were centred on an extraction in which the kit computed a default junction area for every finger
+that Magic had left at zero, which put about 4% more capacitance behind each MOS capacitor than
+the layout has (design review R45). On the merged extraction, which keeps Magic's areas, the unit
+step fell by about 4% and band_above read 7.94% at ff_cold, so the unit MIM is now 8.75 um square.
+``bank_steps`` on the extracted bank gives a unit step of 53.0 fF and a weight error of 1.91% at
+tt, and 1.77%, 1.76% and 2.08% at ss_cold, ss_hot and ff_cold.
 
 The tables below were taken with a fixed MIM of l=15.9u, a unit MIM of 8.38 um and a switch of
 twenty 1 um fingers. With
@@ -222,11 +222,14 @@ the unit step, the node at code 4 and the on-state Q of each branch. These are s
 figures. The transient band sweep also holds the amplitude effect.
 
 ``tb/bank_steps.sp`` is the bench of the bank's own configuration, ``signoff/bakline_bank.toml``.
-It loads four copies of the bank (codes 0, 1, 2 and 4) each with its own ``line_q5`` and drives
-the tank nodes with a 1 A ac current. The step of each branch is the capacitance at code 0 minus
-that with only its bit set, where the line cancels. It prints weight_error_pct, the larger
-magnitude of the errors of the 2-unit and 4-unit steps against 2 and 4 times the 1-unit step. The
-bank is drawn, and the row is run on its extraction (``doc/layout.rst``).
+It holds four copies of the drawn bank (codes 0, 1, 2 and 4), each driven across its tank nodes
+with a 1 A ac current and held at vdd - 0.72 V, about the core's drain level, by two 1 uH chokes.
+The step of each branch is the capacitance at code 0 minus that with only its bit set, where the
+chokes cancel. The tank nodes reach the bank's devices only through MIMs, so their DC level does
+not change the steps either (the same figures to five digits with the nodes at 0 V, at vdd or left
+floating). It prints weight_error_pct, the larger magnitude of the errors of the 2-unit and 4-unit
+steps against 2 and 4 times the 1-unit step. The bench holds no cell but the bank, so the row is
+judged on its extraction.
 
 Results
 -------

@@ -219,3 +219,43 @@ three crossings with bcs passives (8.10% to 8.11%) and band_step at ss_cold_high
 the unit MIM at 8.38 um, band_above was 7.99% at ff_hot_low and 8.00% at ss_bcs_cold and
 ss_bcs_hot, so the unit grew by 2% in area (``doc/bank.rst``). The band crossings narrow the window
 from both sides, because the bcs passives shrink the unit step and wcs passives at 1.32 V widen it.
+
+Extraction and run time
+-----------------------
+
+Magic's extraction gives every finger its own device, 96 in the core, 139 in the tail mirror and 308
+in the bank, which made a 40 ns osc transient take about 7 minutes. ``make extract`` runs Magic
+through ``signoff extract layout/extract.toml`` and then ``layout/merge.py``, which joins the
+fingers that share model, gate, bulk, both diffusion nets and size into one instance with m equal
+to the finger count. Each side's area and perimeter go to the net they belong to, whichever way
+round Magic wrote the finger, and the merged instance carries their mean. Magic puts the whole area
+and perimeter of a diffusion net on one finger and gives the others zero. A zero area would make the
+kit compute a default one, so no area is left below 1e-18. PSP takes the gate edge off each
+finger's perimeter and clips the rest at zero, so a zero perimeter counts as the finger's width in
+the mean. The merged netlists are what every configuration simulates, through signoff's
+``extracted`` key. The wiring capacitance passes unchanged.
+
+The merge was checked against Magic's netlist with its zero areas made explicit (``layout/merge.py
+--explicit``), by osc at tt and ss_hot with the same level loop and buffers (``signoff sim``
+outside CI, before the loop's error stage and the unit MIM changed):
+
+=====================  ================  ================  ================  ================
+Figure                 tt, Magic         tt, merged        ss_hot, Magic     ss_hot, merged
+=====================  ================  ================  ================  ================
+frequency, GHz         5.212435          5.212439          5.062069          5.062074
+pout, dBm              -14.3984          -14.3983          -17.1472          -17.1472
+amplitude, V           0.50580           0.50580           0.42419           0.42419
+start-up, ns           2.768             2.768             4.832             4.832
+wall time, s           420               70                430               69
+=====================  ================  ================  ================  ================
+
+The two agree within 0.0001% in frequency and 0.0001 dB in output power. Against the extraction of
+the previous sign-off run, which had the kit's default areas, code 4 moved up by 0.36% at tt
+(5.1949 GHz to 5.2124 GHz), and the bank's unit step fell by about 4%, because the default areas
+had added junction capacitance behind each MOS capacitor. band_above fell to 7.94% at ff_cold, so
+the unit MIM grew from 8.46 um to 8.75 um square.
+
+A band that steps its code on the running oscillator, and a push that steps its supply, were tried
+and are not used (``doc/failures.rst``). The bank's plate and level networks settle over 50 ns to
+100 ns after a step, so a stepped band within 0.02% of the cold starts would be longer than the
+eight cold starts.

@@ -379,3 +379,126 @@ circuit (R16 to R25) accepted that core and closed the band window with the trac
 a smaller core. The amplitude loop in the product is proportional, not the integrating loop of the
 plan, because no integrating loop settled at every corner within the 30 ns transients
 (``doc/failures.rst``).
+
+Review of the plan for the fine tune and the run time
+-----------------------------------------------------
+
+The plan's sections on the fine tune, the drawn macro and the run time were reviewed against the
+specification, the limits and the circuit as built, by hand calculation and short .ac runs of single
+sg13_lv devices at the corners. No oscillator transient, vtune step, segment mismatch or macro
+route was run. The fine tune is not built yet, so R36, R37, R38 and R40 are open and listed in
+``signoff/pending`` under the fine tune.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R36
+     - An NMOS varactor with source and drain on vtune reaches the middle of its C-V transition at
+       a gate of 0.94 V to 1.04 V at vtune 0.55 V and 1.20 V to 1.30 V at 0.8 V, because the body
+       effect adds about 1.1 V of gate per volt of vtune. A bias inside 1.08 V cannot reach it, so
+       K_VCO is about zero up to 0.78 V at both 1.08 V corners.
+     - high
+     - The varactor's gate goes on vtune, its channel side is coupled to the node through MIM and
+       biased from a vss-referenced ladder that follows a threshold replica (or a PMOS sits in its
+       own well on vtune). Frequency falls as vtune rises.
+     - A one-segment C-V bench at the four corners and both supply ends, then the tune bench. Not
+       built yet.
+   * - R37
+     - The tune leaves 100 fF to 125 fF in the node at 0.55 V in place of fixed MIM, and it moves
+       with about a quarter of the MIM corner, so r spreads by about 0.9% more between the passive
+       corners. band_above falls to about 8.03% at the bcs crossings and band_step rises to about
+       2.97% at ss_cold_high.
+     - high
+     - Recentre the unit's x and the fixed MIM with the tune in the node at 0.55 V over the 16
+       crossings, and count the tune's 10 fF allowance inside the spread of r of 1.08.
+     - ``bank_compare`` with the tune at the 16 crossings, and band at the bcs crossings and
+       ff_cold. Not built yet.
+   * - R38
+     - The range was sized on a lumped tank. On the line, d ln f / d ln C is 0.456, so 4.5% needs
+       10.1% of the node, and 2.1% each way from 0.55 V inside 0.3 V to vdd - 0.3 V is only 0.48
+       of the pin's range at 1.08 V.
+     - medium
+     - Rows tune_up and tune_down of at least 2.1% each way from 0.55 V inside the window, about
+       6% and 140 fF per node in all at ss, K_VCO near 475 MHz/V.
+     - The tune bench's stepped transient at code 4 at every corner. Not built yet.
+   * - R39
+     - 90 macro transients of 3.7 minutes fill 8 cores for 41 minutes, and the locked rows alone
+       need about 2,180 ns of macro transients.
+     - medium
+     - Merged fingers in the extraction, band in one stepped transient a corner, push in one
+       transient, faults on short benches, design benches out of CI.
+     - Mended. See Run time in ``doc/design.rst`` and the timed ``.ci/run``.
+   * - R40
+     - The default card shows a varactor Q of 200 to 530 at 5.2 GHz where the RF card
+       (rfmode=1) shows 6.6 to 13, so 1 um fingers would cost 0.28 mS to 0.46 mS per node
+       against the 0.36 mS budget and the code-0 loop gain at ss_hot would fall to about 1.33.
+     - medium
+     - Judge the tune's loss and its capacitance at 0.55 V on the RF card as well, choose the
+       finger width for both budgets, and include the tune in ``core_ac`` at code 0.
+     - A tune .ac over vtune at ss_hot on both cards, and ``core_ac`` at code 0 with the tune. Not
+       built yet.
+
+Review of the signed-off circuit
+--------------------------------
+
+The circuit of the model and datasheet landing was reviewed from a clean clone: ``.ci/run`` with an
+empty HOME, an independent FFT, DFT and cycle-peak reading of its raw files, the block netlists and
+configurations, the pending list, the datasheet and the README's first command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R41
+     - core_gain and tail_mirror held the level loop and bank_steps held ``line_q5``, none of them
+       drawn, so signoff judged the three block rows on the schematic and the three block
+       configurations ended SIGNOFF OPEN.
+     - medium
+     - Each bench holds its block alone: the drawn core on the drawn tail with 8.14 fF on each
+       gate for the detector, the drawn tail alone at zero steal, the drawn bank alone with its
+       nodes held at DC by chokes.
+     - ``signoff run`` of bakline_core, bakline_tail and bakline_bank ends SIGNOFF PASS in
+       ``.ci/run``.
+   * - R42
+     - ``make`` on a fresh clone stopped at once, because the osc target did not draw the blocks
+       that its configuration simulates, and CI ran only ``make test``.
+     - medium
+     - osc depends on ``make extract``, which draws and extracts the blocks, and ``.ci/run`` runs
+       ``make`` before ``make test``.
+     - ``.ci/run`` on a clean clone runs ``make``.
+   * - R43
+     - The generated datasheet files named the temporary folder of the machine that ran CI.
+     - low
+     - They name the run by its commit and by ``build/signoff/bakline``.
+     - ``tests/test_datasheet.py`` checks the name of a run in a temporary folder.
+   * - R44
+     - With 30 mismatch samples the loop's steal at rest took the tail short of its setting by
+       more than 10% in 3 samples at ss_hot and 5 at ff_cold, and pout was judged at the corners
+       only.
+     - medium
+     - The error stage was redesigned for an offset of about 4 sigma (``doc/design.rst``,
+       Amplitude loop). pout is judged on the startup_mismatch samples too.
+     - Rows level_rest (30 samples at ss_hot and ff_cold, at most 5% of the diode feed) and
+       pout_mismatch (6 samples at ss_cold and ss_hot). The tail mirror's own mismatch still
+       exceeds 10% in 3 of 30 samples (``signoff/pending``).
+   * - R45
+     - Magic gives all but one finger on a diffusion net as=0, and the kit's MOS subcircuit then
+       computes a default area, so the extraction carried junction capacitance that the layout
+       does not have, and code 4 sat about 0.36% low.
+     - medium
+     - The benches simulate Magic's netlist with each device's fingers merged (``layout/merge.py``)
+       and no area left at zero. The unit MIM grew to 8.75 um to recentre the band.
+     - osc at tt and ss_hot on the merged netlist and on Magic's netlist with its zero areas made
+       explicit agree within 0.0001% and 0.0001 dB (``doc/design.rst``, Extraction and run time).
+       The band rows are met on the merged netlist in ``.ci/run``.
