@@ -194,31 +194,31 @@ Crossings
 ss devices at -20 C and 1.32 V with wcs passives (ss_cold_high), ff devices at 85 C and 1.08 V with
 bcs passives (ff_hot_low), ss devices with bcs passives at -20 C and 85 C and 1.08 V (ss_bcs_cold,
 ss_bcs_hot), and ff devices with wcs passives at -20 C and 1.32 V (ff_wcs_cold). The figures below
-come from one run of each bench at the five crossings with the revised loop and the extracted core,
-tail mirror and bank. The osc figures were taken with the unit MIM at 8.38 um, before it grew to
-8.46 um, and the other rows after.
+come from one run of each bench at the five crossings (``make crossings``, outside CI) with the
+merged extraction of the core, tail mirror and bank, the unit MIM at 8.75 um and the loop's error
+stage at 1.3 times and 48 times.
 
 ===================================  ============  ==========  ===========  ==========  ===========
 Figure                               ss_cold_high  ff_hot_low  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold
 ===================================  ============  ==========  ===========  ==========  ===========
-osc frequency at code 4, GHz         5.072         5.341       5.340        5.341       5.065
-osc amplitude, V                     0.500         0.514       0.468        0.467       0.497
-osc pout, dBm                        -13.6         -15.6       -15.9        -17.0       -13.6
-osc startup, ns                      2.73          2.82        3.64         4.30        2.12
-band_error, %                        0.03          0.12        0.12         0.11        0.12
-band_above, %                        8.64          8.10        8.11         8.11        8.60
-band_below, %                        9.06          8.63        8.60         8.63        9.03
-band_step, %                         2.919         2.727       2.735        2.732       2.906
-core_gain loop gain                  2.70          2.25        2.16         1.88        2.95
-bank_steps weight_error_pct          2.41          2.61        2.66         2.68        2.32
-tail_mirror error_pct                2.45          0.11        4.13         3.59        1.59
+osc frequency at code 4, GHz         5.066         5.330       5.331        5.333       5.056
+osc amplitude, V                     0.485         0.505       0.457        0.463       0.486
+osc pout, dBm                        -13.8         -15.7       -16.1        -17.0       -13.8
+osc startup, ns                      2.76          2.85        3.68         4.35        2.14
+band_error, %                        0.03          0.04        0.00         0.00        0.22
+band_above, %                        8.63          8.21        8.19         8.17        8.64
+band_below, %                        9.02          8.70        8.65         8.66        9.04
+band_step, %                         2.922         2.773       2.770        2.761       2.925
+core_gain loop gain                  2.70          2.30        2.16         1.89        2.97
+bank_steps weight_error_pct          1.77          2.06        2.07         2.05        1.76
+tail_mirror error_pct                2.37          5.71        4.30         5.17        0.94
 ===================================  ============  ==========  ===========  ==========  ===========
 
 Every row that the corners hold also holds at the crossings. The closest are band_above at the
-three crossings with bcs passives (8.10% to 8.11%) and band_step at ss_cold_high (2.919%). With
-the unit MIM at 8.38 um, band_above was 7.99% at ff_hot_low and 8.00% at ss_bcs_cold and
-ss_bcs_hot, so the unit grew by 2% in area (``doc/bank.rst``). The band crossings narrow the window
-from both sides, because the bcs passives shrink the unit step and wcs passives at 1.32 V widen it.
+three crossings with bcs passives (8.17% to 8.21%) and band_step at ss_cold_high and ff_wcs_cold
+(2.922% and 2.925%). The band crossings narrow the window from both sides, because the bcs
+passives shrink the unit step and wcs passives at 1.32 V widen it. tail_mirror now holds the tail
+alone, with no steal from the loop, which is why it reads higher than before at ff_hot_low.
 
 Extraction and run time
 -----------------------
