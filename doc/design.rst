@@ -120,72 +120,64 @@ ff_cold at code 4, and it spreads by more than the ±10% of the budget over code
 Design benches
 --------------
 
-These benches carry no row. ``make design-benches`` runs them. The figures below come from
-``signoff sim`` runs of the named bench at the four corners, once with the extracted core, tail
-mirror and bank as in the sign-off rows and once with ``--schematic``. The level loop and the
-buffers are schematic in both. These runs had the unit MIM at 8.38 um, before it grew by 2% in area
-(``doc/bank.rst``).
+These benches carry no row. ``make design-benches`` runs them. The figures below come from that
+target's ``signoff sim`` runs at the four corners, with the merged extraction of the core, tail
+mirror and bank, the unit MIM at 8.75 um and the loop's error stage at 1.3 times and 48 times. The
+level loop and the buffers are schematic. The schematic columns of earlier versions of this page
+were not run again.
 
 Loop gain of the whole macro (``core_ac``, one .ac point at 5.2 GHz at code 4, and code 0 at its own
-resonance), extracted and schematic:
+resonance):
 
-===============================  ==============  ==============  ==============  ==============
-Figure                           tt              ss_cold         ss_hot          ff_cold
-===============================  ==============  ==============  ==============  ==============
-node capacitance, code 4, fF     1001 / 949      1063 / 1009     1061 / 1004     941 / 896
-core's own capacitance, fF       246 / 237       251 / 242       248 / 237       245 / 239
-core's share of the node         24.6% / 25.0%   23.6% / 24.0%   23.4% / 23.6%   26.0% / 26.7%
-loop gain, code 4                2.43 / 2.50     2.12 / 2.17     1.83 / 1.88     2.81 / 2.89
-loop gain, code 0                2.00 / 2.13     1.63 / 1.74     1.39 / 1.50     2.47 / 2.61
-code 0 resonance, GHz            4.748 / 4.839   4.612 / 4.706   4.613 / 4.716   4.895 / 4.974
-===============================  ==============  ==============  ==============  ==============
+===============================  =======  =======  =======  =======
+Figure                           tt       ss_cold  ss_hot   ff_cold
+===============================  =======  =======  =======  =======
+node capacitance, code 4, fF     1004.6   1065.4   1063.2   946.0
+core's own capacitance, fF       246.0    250.7    248.1    244.9
+core's share of the node         24.5%    23.5%    23.3%    25.9%
+loop gain, code 4                2.44     2.12     1.83     2.82
+loop gain, code 0                1.99     1.63     1.39     2.45
+code 0 resonance, GHz            4.735    4.605    4.608    4.874
+===============================  =======  =======  =======  =======
 
 These are small-signal figures at the DC operating point, where the loop steals nothing, so the
-tail carries its full 4.0 mA and sits in triode (0.10 V at ss). The code-0 loop gain at ss_hot on
-the extraction, 1.39, is just under the 1.4 of design review R17. The bench prints the core's own
-share of the node. It prints no MIM share, because the tracking unit's step is a MIM in series with
-a MOS capacitor that is meant to follow the node's MOS part (``doc/bank.rst``).
+tail carries its full 4.0 mA and sits in triode (0.10 V at ss). The code-0 loop gain at ss_hot,
+1.394, is just under the 1.4 of design review R17 (``signoff/pending``). With the unit MIM at
+8.46 um it read 1.421, and the larger unit that recentred the band took that back.
 
-Tail headroom, currents and voltage limit in oscillation (``headroom``, last 10 ns of 40 ns runs),
-extracted and schematic. V_DS,sat is PSP's saturation voltage of a copy of the tail device biased at
-the run's average gate and drain voltages. The voltage limit is 2 (V_CM - V_tail).
+Tail headroom, currents and voltage limit in oscillation (``headroom``, last 10 ns of 40 ns runs).
+V_DS,sat is PSP's saturation voltage of a copy of the tail device biased at the run's average gate
+and drain voltages. The voltage limit is 2 (V_CM - V_tail).
 
-================================  ==============  ==============  ==============  ==============
-Figure                            tt              ss_cold         ss_hot          ff_cold
-================================  ==============  ==============  ==============  ==============
-tail current, mA                  1.51 / 1.39     1.59 / 1.47     1.81 / 1.66     1.36 / 1.25
-core supply current, mA           1.57 / 1.46     1.64 / 1.52     1.86 / 1.71     1.45 / 1.34
-tail V_DS, V                      0.284 / 0.296   0.176 / 0.186   0.175 / 0.186   0.359 / 0.371
-tail V_DS,sat, V                  0.138 / 0.137   0.120 / 0.118   0.152 / 0.151   0.125 / 0.124
-tail V_DS - V_DS,sat, V           0.145 / 0.159   0.056 / 0.068   0.022 / 0.035   0.234 / 0.247
-ngate, V                          0.908           0.910           0.882           0.921
-vdd - ngate, V                    0.292           0.170           0.198           0.399
-sink current, each, mA            1.86 / 1.86     1.63 / 1.64     1.47 / 1.47     1.99 / 1.98
-peak load current, mA             1.30 / 1.30     1.09 / 1.12     0.95 / 0.99     1.42 / 1.40
-sink over peak load               1.43 / 1.42     1.49 / 1.46     1.54 / 1.49     1.40 / 1.42
-amplitude, code 0, V              0.441 / 0.443   0.358 / 0.371   0.325 / 0.349   0.483 / 0.475
-amplitude, code 4, V              0.504 / 0.505   0.428 / 0.439   0.421 / 0.440   0.534 / 0.526
-amplitude, code 7, V              0.564 / 0.565   0.495 / 0.508   0.507 / 0.525   0.582 / 0.574
-amplitude over voltage limit, 0   0.62 / 0.62     0.75 / 0.77     0.65 / 0.68     0.51 / 0.50
-amplitude over voltage limit, 4   0.68 / 0.68     0.83 / 0.85     0.77 / 0.80     0.56 / 0.55
-amplitude over voltage limit, 7   0.74 / 0.75     0.90 / 0.91     0.86 / 0.88     0.60 / 0.60
-================================  ==============  ==============  ==============  ==============
+================================  =======  =======  =======  =======
+Figure                            tt       ss_cold  ss_hot   ff_cold
+================================  =======  =======  =======  =======
+tail current, mA                  1.49     1.58     1.84     1.34
+core supply current, mA           1.55     1.63     1.88     1.42
+tail V_DS, V                      0.285    0.177    0.173    0.358
+tail V_DS,sat, V                  0.138    0.120    0.153    0.125
+tail V_DS - V_DS,sat, V           0.147    0.057    0.020    0.234
+ngate, V                          0.908    0.910    0.882    0.921
+vdd - ngate, V                    0.292    0.170    0.198    0.399
+sink current, each, mA            1.86     1.64     1.48     1.99
+peak load current, mA             1.27     1.08     0.96     1.37
+sink over peak load               1.47     1.51     1.53     1.44
+amplitude, code 0, V              0.442    0.370    0.353    0.477
+amplitude, code 4, V              0.492    0.423    0.424    0.517
+amplitude, code 7, V              0.541    0.478    0.494    0.556
+amplitude over voltage limit, 0   0.62     0.77     0.70     0.50
+amplitude over voltage limit, 4   0.67     0.83     0.78     0.54
+amplitude over voltage limit, 7   0.72     0.88     0.85     0.57
+================================  =======  =======  =======  =======
 
-The amplitude at code 4 is 0.472 V on average over the four corners on the extraction, and the
-corners lie from -10.8% (ss_hot) to +13.2% (ff_cold) of that mean, against the ±10% of the budget.
-Over codes 0 to 7 it spans 0.325 V to 0.582 V. The tail keeps 22 mV above V_DS,sat at ss_hot
-against the 50 mV of the plan, and ngate stays 0.17 V below vdd at ss_cold, the least the plan
-allows (``signoff/pending``). The enable toggle bench (``tb/enable.sp``) starts in 4.89 ns and,
-after en has been low for 8 ns, in 4.98 ns at ss_hot.
+The amplitude at code 4 is 0.464 V on average over the four corners, and the corners lie from
+-8.8% (ss_cold) to +11.4% (ff_cold) of that mean, against the ±10% of the budget. Over codes 0 to 7
+it spans 0.353 V to 0.556 V. The tail keeps 20 mV above V_DS,sat at ss_hot against the 50 mV of the
+plan, and ngate stays 0.17 V below vdd at ss_cold, the least the plan allows (``signoff/pending``).
+The enable toggle bench (``tb/enable.sp``) starts in 4.96 ns at ss_hot and, after en has been low
+for 8 ns, in 5.04 ns (4.06 ns and 4.04 ns at ss_cold).
 
 The band bank's own figures are in ``doc/bank.rst``.
-
-With the present loop on the schematic core, ``headroom`` gives a tail V_DS of 0.201 V against a
-V_DS,sat of 0.150 V at ss_hot (0.051 V of margin) and 0.085 V of margin at ss_cold, vdd - ngate of
-0.192 V and 0.168 V, and the amplitude at 0.56, 0.70 and 0.79 of the voltage limit at codes 0, 4
-and 7 at ss_hot (0.804 at code 7 at ss_cold). The enable toggle bench (``tb/enable.sp``) starts in
-3.36 ns and then 3.50 ns at ss_cold, and in 3.85 ns and 4.01 ns at ss_hot. These runs used the loop
-with its error current mirrored 40 times, before it was set to 32 times.
 
 Crossings
 ---------
