@@ -5,7 +5,7 @@ import sys
 from bakline import measure, ngspice, raw
 
 DECK = os.path.join("tb", "band.sp")
-STOP = 30e-9
+STOP = 40e-9
 SWEEP = "foreach band_code 0 1 2 3 4 5 6 7"
 # Two groups of four codes halve the wall time of a corner
 CODE_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))

@@ -3,12 +3,16 @@ import os
 import sys
 
 
+STARTS = ("run.log.cmd", "command.log.cmd")
+
+
 def run_seconds(folder):
-    """Seconds from a run's command file to the newest file that the run wrote."""
-    start = os.path.join(folder, "run.log.cmd")
-    if not os.path.isfile(start):
+    """Seconds from a run's command file, a deck's or a command bench's, to its newest file."""
+    starts = [os.path.join(folder, name) for name in STARTS
+              if os.path.isfile(os.path.join(folder, name))]
+    if not starts:
         return None
-    begin = os.path.getmtime(start)
+    begin = min(os.path.getmtime(path) for path in starts)
     end = max(os.path.getmtime(os.path.join(folder, name)) for name in os.listdir(folder))
     return end - begin
 
@@ -29,7 +33,7 @@ def bench_times(root):
             continue
         for bench in sorted(os.listdir(spec)):
             for folder, _, files in os.walk(os.path.join(spec, bench)):
-                if "run.log.cmd" in files:
+                if any(name in files for name in STARTS):
                     seconds = run_seconds(folder)
                     times.setdefault((config, bench), []).append(seconds)
 

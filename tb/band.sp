@@ -39,7 +39,7 @@ foreach band_code 0 1 2 3 4 5 6 7
   alterparam code = $band_code
   reset
   option method=gear reltol=1e-4
-  tran 2p 30n 0 2p
+  tran 2p 40n 0 2p
   write band_code{$band_code}.raw v(line_p) v(line_n)
 end
 .endc

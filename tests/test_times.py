@@ -11,15 +11,18 @@ def touch(path, stamp):
 
 
 def test_bench_and_fault_times(tmp_path):
-    print("two osc runs of 30 s and 50 s, and a fault of 12 s")
+    print("two osc runs of 30 s and 50 s, a command bench of 400 s, and a fault of 12 s")
     touch(tmp_path / "bakline/spec/osc/tt/run.log.cmd", 1000)
     touch(tmp_path / "bakline/spec/osc/tt/osc.raw", 1030)
     touch(tmp_path / "bakline/spec/osc/ss_hot/1/run.log.cmd", 1000)
     touch(tmp_path / "bakline/spec/osc/ss_hot/1/post.log", 1050)
+    touch(tmp_path / "bakline/spec/band/tt/command.log.cmd", 1000)
+    touch(tmp_path / "bakline/spec/band/tt/band_code7.raw", 1400)
     touch(tmp_path / "bakline/faults/bits/patch.log.cmd", 2000)
     touch(tmp_path / "bakline/faults/bits/run/report.json", 2012)
     found = times.bench_times(str(tmp_path))
     assert sorted(found[("bakline", "osc")]) == [30, 50]
+    assert found[("bakline", "band")] == [400]
     assert found[("bakline", "fault bits")] == [12]
 
 
