@@ -21,6 +21,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FIGURE_SIZE = (7, 4)
 DPI = 72
 LIMITS = Path("signoff") / "bakline.limits.toml"
+CONFIG = Path("signoff") / "bakline.toml"
 
 SPECTRUM_POINTS = 8192
 SPECTRUM_PADDING = 8
@@ -39,9 +40,12 @@ MODEL_KEYS = ("corner", "freq_ghz", "amplitude_v", "tail_ma", "steal_ua", "f_sma
               "freq_error_pct", "branch_ma")
 
 OWN_SOURCES = ("model", "line")
+BLOCK_SOURCES = ("buffer", "level_rest")
 SOURCE_NOTE = (
     "Rows from the model are estimates of the Python model of the oscillator. "
     "Rows from the line are simulations of the line's RLGC ladder alone. "
+    "Rows from buffer and level_rest are transistor simulations of one buffer or the level "
+    "loop, schematic, on the extracted tail mirror. "
     "Every row from the macro comes from transistor simulations in which the drawn core, "
     "tail mirror and bank are extracted (capacitance only) and the level loop and buffers "
     "are schematic.")
@@ -57,16 +61,25 @@ def progress(text):
 
 # Read the run's tables
 
-def read_limits(path):
-    """Rows of the limits file by name, and the supply of each corner."""
+def read_toml(path):
     try:
         with open(path, "rb") as stream:
-            limits = tomllib.load(stream)
+            return tomllib.load(stream)
     except OSError as error:
         raise DatasheetError(f"{path}: cannot read the limits ({error.strerror})") from error
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from error
+
+
+def read_limits(path, own=None):
+    """Rows of the limits file and of the project's own rows by name, and each corner's supply."""
+    limits = read_toml(path)
     rows = {row["name"]: row for row in limits.get("spec", [])}
+    if own is not None:
+        for row in read_toml(own).get("spec", []):
+            if row["name"] in rows:
+                raise DatasheetError(f"{own}: row {row['name']} is in the limits too")
+            rows[row["name"]] = row
     supplies = {corner["name"]: corner["vdd"] for corner in limits.get("corner", [])}
     missing = [corner for corner in CORNERS if corner not in supplies]
     if missing:
@@ -252,9 +265,11 @@ def corner_cell(entries, row):
 
 
 def source(row):
-    """Where a row's figure comes from: the model, the line fixture or the macro."""
+    """Where a row's figure comes from: the model, the line fixture, one block or the macro."""
     bench = bench_of(row)
-    return bench if bench in OWN_SOURCES else "macro"
+    if bench in OWN_SOURCES:
+        return bench
+    return "block" if bench in BLOCK_SOURCES else "macro"
 
 
 def results_table(values, rows, run, run_name):
@@ -504,7 +519,7 @@ def build(args):
     progress(f"reading {run} ({run_name})")
 
     # Read the tables and check every input before drawing
-    rows, supplies = read_limits(root / LIMITS)
+    rows, supplies = read_limits(root / LIMITS, root / CONFIG)
     values = read_values(run / "spec" / "values.csv")
     slowest, startup_ns = slowest_corner(values)
     check_inputs(inputs(run, slowest))

@@ -136,6 +136,7 @@ def test_missing_band_raw_fails(tmp_path, cli):
     run = tmp_path / "build" / "signoff" / "bakline"
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / datasheet.LIMITS, tmp_path / datasheet.LIMITS)
+    shutil.copy(ROOT / datasheet.CONFIG, tmp_path / datasheet.CONFIG)
     (run / "spec").mkdir(parents=True)
     write_values(run / "spec")
 
@@ -151,3 +152,19 @@ def test_missing_band_raw_fails(tmp_path, cli):
     assert result.returncode != 0
     assert "FAILED" in result.stderr and str(missing) in result.stderr
     assert not out.exists()
+
+
+def test_own_rows_are_read_with_the_limits():
+    print("the project's own rows in signoff/bakline.toml join the locked rows")
+    rows, _ = datasheet.read_limits(ROOT / datasheet.LIMITS, ROOT / datasheet.CONFIG)
+    assert "freq_typ" in rows and "buffer_pout" in rows and "level_rest" in rows
+    assert datasheet.source(rows["buffer_pout"]) == "block"
+    assert datasheet.source(rows["pout_mismatch"]) == "macro"
+
+
+def test_own_row_that_repeats_a_limit_fails(tmp_path):
+    print("an own row with the name of a locked row must fail")
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\\nname = "pout"\\nfigure = "osc.pout_dbm"\\nmin = -20\\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(ROOT / datasheet.LIMITS, own)
