@@ -62,7 +62,7 @@ To start the oscillator, set the band code, let iref flow, and raise en. The amp
 of its final value within the start-up time in the results. Note that it overshoots on the way,
 because the amplitude loop is slower than the growth: in the osc runs of the results, the
 differential swing peaks at 1.01 V at tt (4.6 ns) and 0.68 V at ss_hot (7.1 ns) before the loop
-brings it down to 0.50 V and 0.42 V. Allow for that swing in whatever the outputs drive during
+brings it down to 0.49 V and 0.42 V. Allow for that swing in whatever the outputs drive during
 the first 20 ns. To pick the band code, step through the
 codes and keep the one nearest 5.20 GHz. The codes are 2.8% apart.
 

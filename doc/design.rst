@@ -251,3 +251,28 @@ A band that steps its code on the running oscillator, and a push that steps its 
 and are not used (``doc/failures.rst``). The bank's plate and level networks settle over 50 ns to
 100 ns after a step, so a stepped band within 0.02% of the cold starts would be longer than the
 eight cold starts.
+
+The ``.ci/run`` on a clean clone of commit 69afac1 took 16.1 minutes on 8 cores with an empty HOME,
+and printed the wall time of each bench run (``python3 -m bakline.times``). Runs that start side by
+side share the cores, so each time is that of a loaded machine:
+
+==================================  =====  ===============  ==========
+Bench                               Runs   Longest run, s   Sum, s
+==================================  =====  ===============  ==========
+band (two groups a corner)          4      623              2438
+push                                4      208              790
+model                               4      199              756
+iref_step                           4      187              608
+osc (four corners, 12 samples)      16     123              1331
+lowq                                1      67               67
+level_rest (30 samples, 2 corners)  60     1.4              39
+buffer                              4      2.4              8.6
+fault coupling_cap_unit             1      3.5              3.5
+fault bank_bits_swapped             1      14               14
+fault core_gate_to_drain            1      10               10
+bank_steps, core_gain, tail_mirror  4 each under 2               8
+==================================  =====  ===============  ==========
+
+``make`` took 81 s, pytest 21 s, and the sign-off of ``signoff/bakline.toml`` 775 s of the
+remaining 882 s. A machine of 2 cores takes about four times as long for the sign-off, which fits
+CI's 120 minutes.

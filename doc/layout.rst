@@ -113,23 +113,24 @@ A gate bars, 5.7 fF in the NMOS B halves, 3.1 fF in XCC1 and 1.3 fF in its drop.
 between xp and xn, about 1.8 fF lies inside the PMOS halves (drain strips against the other node's
 gate fingers) and 0.3 fF between the MIMs' top plates.
 
-The loop gain at 5.2 GHz (``core_gain``, the extracted core on the extracted tail mirror and the
-schematic level loop) is taken from the run of ``signoff run signoff/bakline_core.toml``:
+The loop gain at 5.2 GHz (``core_gain``, the extracted core on the extracted tail mirror, with
+8.14 fF on each gate for the detector of the level loop) is taken from the ``.ci/run`` on a clean
+clone of commit 69afac1:
 
 =========  =========
 Corner     loop_gain
 =========  =========
-tt         2.491
-ss_cold    2.197
-ss_hot     1.919
-ff_cold    2.858
+tt         2.503
+ss_cold    2.201
+ss_hot     1.926
+ff_cold    2.871
 =========  =========
 
-Every corner is above the 1.6 required, but signoff judges the row core_loop_gain on the schematic
-only, because the bench also holds the level loop, which has no layout yet. The row stays open in
-``signoff/pending`` until the level loop is drawn. With the schematic tail mirror in its place
-(``signoff sim``), the loop gain agrees to the fourth digit at every corner, because the tail mirror's
-nodes carry no odd-mode signal.
+Every corner is above the 1.6 required. The bench holds no undrawn cell, so signoff judges the row
+on the extraction. The 8.14 fF is the largest input capacitance of the level loop at gp and gn over
+the four corners, by .ac at the bench's operating point. With the schematic level loop in its place
+the loop gain read 0.3% to 0.5% lower (2.491 at tt, 1.919 at ss_hot), most of it from the loop's
+steal at rest, which the stand-in does not have.
 
 Kit deck and wide metal
 -----------------------
@@ -205,9 +206,9 @@ vdd, vss, band2..band0        Metal3     left ends of their channel tracks
 Results
 -------
 
-These figures are from ``signoff run signoff/bakline_bank.toml --only drc,lvs,pex`` (signoff 1.6c) and
-``layout/rules.py`` on the committed script, and from ``bank_steps`` on its extracted bank
-(``signoff sim signoff/bakline_bank.toml bank_steps``, a run outside the sign-off).
+These figures are from ``signoff run signoff/bakline_bank.toml`` (signoff 1.6c), ``layout/rules.py``
+and Magic's netlist in the ``.ci/run`` on a clean clone of commit 69afac1, with the unit MIM at
+8.75 um.
 
 =====================================  ===================================================
 Check                                  Result
@@ -215,13 +216,13 @@ Check                                  Result
 DRC (kit deck)                         pass, no violation
 LVS                                    pass
 ``layout/rules.py``                    pass (LU.b farthest N+ 13.34 um from a tie)
-Extracted devices                      308 (each finger is one)
-Extracted wiring, whole cell           681.7 fF
-Extracted wiring on xp                 15.3 fF
-Extracted wiring on xn                 15.3 fF
-Wiring on plate_p0, one unit           10.1 fF
-Wiring on plate_p1, two units          18.4 fF
-Wiring on plate_p2, four units         33.4 fF
+Extracted devices                      308 in Magic's netlist, 39 after the merge
+Extracted wiring, whole cell           686.3 fF
+Extracted wiring on xp                 16.9 fF
+Extracted wiring on xn                 16.9 fF
+Wiring on plate_p0, one unit           10.5 fF
+Wiring on plate_p1, two units          19.3 fF
+Wiring on plate_p2, four units         34.8 fF
 =====================================  ===================================================
 
 The wiring on a plate counts every extracted capacitor on that net. Most of it lies inside the switch
@@ -229,26 +230,25 @@ The wiring on a plate counts every extracted capacitor on that net. Most of it l
 branch carries the most per unit, because its tracks run from the centre row down to its resistors
 alone.
 
-Binary weighting on the extracted bank (``bank_steps``):
+Binary weighting on the extracted bank (``bank_steps``, the bank alone, in the ``.ci/run`` on a
+clean clone of commit 69afac1, with the unit MIM at 8.75 um):
 
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_cold  ss_hot   ff_cold
 =====================================  =======  =======  =======  =======
-1-unit branch step (fF)                51.83    55.09    55.20    48.08
-2-unit step over 1-unit step           2.0322   2.0305   2.0309   2.0339
-4-unit step over 1-unit step           4.1009   4.0968   4.0977   4.1049
-weight_error_pct, extracted            2.521    2.420    2.442    2.623
-weight_error_pct, schematic            0.675    0.578    0.569    0.789
+weight_error_pct, extracted            1.908    1.765    1.755    2.079
 =====================================  =======  =======  =======  =======
 
-The schematic row has no plate wiring (the same bench with ``--schematic``). Every corner is under
-the 3% limit, but signoff still judges bank_weighting on the schematic, because the bench also holds
-``line_q5``, which is never drawn. The row stays open in ``signoff/pending``.
+Every corner is under the 3% limit. The bench holds no cell but the bank, so signoff judges
+bank_weighting on the extraction. With the kit's default junction areas on the fingers that Magic
+leaves at zero, the unit MIM at 8.46 um and the line on the nodes, the same bench read 2.40% to
+2.60%.
 
 On the extraction the open-branch residue is above the 0.1 of the branch MIM that the band plan
-allows, at 0.117 to 0.135 for the 1-unit branch and 0.109 to 0.127 for the 4-unit branch over the
-four corners (``bank_branch`` with the extracted bank), against 0.069 to 0.081 on the schematic.
-The difference is the plate wiring, most of which lies inside the switch.
+allows, at 0.107 to 0.125 for the 1-unit branch and 0.101 to 0.117 for the 4-unit branch over the
+four corners (``bank_branch`` with the merged extraction and the 8.75 um unit, ``make
+design-benches``), against 0.069 to 0.081 on the schematic of the 8.38 um unit. The difference is
+the plate wiring, most of which lies inside the switch.
 
 You draw the bank with ``make gds`` and picture it with ``make plot``, which renders every drawn
 block with ``layout/plot.py``.
@@ -361,26 +361,12 @@ on tail lies between its row buses and the vss rails and source strips (66.5 fF)
 above the 30 fF that ``tb/tail_mirror.sp`` assumes for the route to the level loop, though it is small
 against the gate of XMTAIL.
 
-The row tail_mirror_error is judged on the schematic in the sign-off run, because the level loop in its
-bench has no layout, so the run reports it open. The extracted figures below come from
-``signoff sim signoff/bakline_tail.toml tail_mirror --corner tt,ss_cold,ss_hot,ff_cold --out build/tail_mirror``,
-which runs the Magic extraction of the tail mirror with the schematic of the level loop. The schematic
-figures are from the same command with ``--schematic`` and ``--out build/tail_mirror_sch``. The limit
-is 10%.
-
-=========  ================  =========
-Corner     Extracted layout  Schematic
-=========  ================  =========
-tt         0.08143%          0.08148%
-ss_cold    1.433%            1.433%
-ss_hot     0.8640%           0.8640%
-ff_cold    0.2727%           0.2728%
-=========  ================  =========
-
-The two agree to the third digit, because the extraction holds no wire resistance and the bench
-takes an operating point. The schematic figures moved with the finger count alone (0.39% to 1.16%
-with 240 and 24 fingers), because the kit's model derives the finger width and the diffusion
-geometry of a device from ng.
+The row tail_mirror_error holds the extracted tail mirror alone, at zero steal from the level loop
+(``tail_mirror``). In the ``.ci/run`` on a clean clone of commit 69afac1 it reads 0.91% at tt,
+1.59% at ss_cold, 2.35% at ss_hot and 0.38% at ff_cold, against 10%. With the schematic level
+loop beside it, as before, it read 0.08% to 1.43%, because the loop's steal at rest pulled the tail
+down by about 1%. The extraction holds no wire resistance and the bench takes an operating point,
+so the extracted and schematic figures agree to the third digit.
 
 Every row of ``signoff/bakline.toml`` simulates the extracted tail mirror. The figures below come from
 ``signoff sim signoff/bakline.toml osc --corner tt --samples 0``, run once with the schematic tail

@@ -120,41 +120,44 @@ it exit non-zero without a figure.
 Results
 -------
 
-These figures come from the bench model of the ``.ci/run`` on a clean clone of commit 6e1ae72.
-Runs of ``signoff sim signoff/bakline.toml model``, one corner at a time on the bench of commit
-fcb03b5, gave the same figures. The drawn core, tail mirror and bank are extracted; the level loop
+These figures come from the bench model of the ``.ci/run`` on a clean clone of commit 69afac1. The
+drawn core, tail mirror and bank are extracted, with each device's fingers merged; the level loop
 and the buffers are schematic. The amplitudes are per node, peak; the osc amplitude is half the
 differential one of the bench's own transient.
 
 ============================  ========  ========  ========  ========
 Figure                        tt        ss_cold   ss_hot    ff_cold
 ============================  ========  ========  ========  ========
-model frequency, GHz          5.1977    5.0447    5.0483    5.3544
-osc frequency, GHz            5.1949    5.0403    5.0422    5.3505
-freq_error_pct                0.055     0.087     0.122     0.073
-small-signal, osc bias, GHz   5.1914    5.0503    5.0537    5.3374
-model amplitude, V            0.255     0.207     0.202     0.275
-osc amplitude, V              0.252     0.213     0.210     0.266
-tail current, mA              1.59      1.72      1.92      1.43
-steal, uA                     234       183       158       275
-node capacitance, fF          1001      1067      1065      939
-Q                             4.60      4.41      4.36      4.79
-noise factor F                3.14      3.35      3.21      3.24
-P_s, mW                       0.496     0.349     0.337     0.538
-pn_dbc at 1 MHz (estimate)    -107.8    -106.6    -105.0    -108.8
+model frequency, GHz          5.1930    5.0422    5.0464    5.3449
+osc frequency, GHz            5.1926    5.0407    5.0432    5.3439
+freq_error_pct                0.007     0.029     0.065     0.019
+small-signal, osc bias, GHz   5.1889    5.0502    5.0548    5.3309
+model amplitude, V            0.251     0.209     0.208     0.268
+osc amplitude, V              0.246     0.212     0.212     0.259
+tail current, mA              1.57      1.73      1.95      1.41
+steal, uA                     236       181       154       277
+node capacitance, fF          1003      1068      1066      943
+Q                             4.59      4.41      4.36      4.78
+noise factor F                3.12      3.36      3.25      3.21
+P_s, mW                       0.482     0.355     0.357     0.514
+pn_dbc at 1 MHz (estimate)    -107.6    -106.6    -105.2    -108.6
 ============================  ========  ========  ========  ========
 
 
-The model's frequency lies 0.05% to 0.12% above the transient's, within the 1% of model_agreement
-at every corner, and its amplitude within 4%. Without the amplitude, the small-signal resonance at
+The model's frequency lies 0.007% to 0.065% above the transient's, within the 1% of
+model_agreement at every corner, and its amplitude within 4%. In the sign-off run of commit
+6e1ae72, on the extraction with the kit's default areas and with the drive runs in trapezoidal
+integration (``doc/failures.rst``), it was 0.05% to 0.12%. Without the amplitude, the small-signal resonance at
 the oscillation bias differs from the transient by up to 0.25% (ff_cold), and the start-up bias
 (full tail) moves it further, which is why the amplitude must be solved first (design review R20).
-The worst phase-noise estimate is -105.0 dBc/Hz at ss_hot, 5 dB inside the -100 dBc/Hz of
-phase_noise, and tt meets the stretch row's -107 dBc/Hz by 0.75 dB. The amplitude is held small by
+The worst phase-noise estimate is -105.2 dBc/Hz at ss_hot, 5 dB inside the -100 dBc/Hz of
+phase_noise, and tt meets the stretch row's -107 dBc/Hz by 0.65 dB. The amplitude is held small by
 the loop (about 0.2 V to 0.28 V per node), so the signal power and with it the phase noise are set
 by the loop's set point more than by the tank. Because P_s grows with the square of the
 amplitude, a set point 20% higher would lower the estimate by about 1.6 dB if F and Q stayed as
 they are.
 
-With the planted fault bank_bits_swapped applied, the model at tt gives 4.952 GHz at code 4 against
-the transient's 4.947 GHz, so the model follows the bank's weighting as the transistors do.
+With the planted fault bank_bits_swapped applied, the model at tt gave 4.952 GHz at code 4 against
+the transient's 4.947 GHz on the extraction before the fingers were merged, so the model follows
+the bank's weighting as the transistors do. The fault is now caught by bank_weighting on the
+bank's own bench.

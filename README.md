@@ -35,53 +35,60 @@ transmission lines.
 ## Results
 
 Every figure below comes from the `signoff run signoff/bakline.toml` of one `.ci/run` on a clean
-clone of commit 6e1ae72 (deterministic: fixed mismatch seeds and a seeded start-up kick). The core, the tail mirror
-and the band bank are drawn, and every row simulates their capacitance extractions. The amplitude
-loop and the buffers are schematic, with estimated wire loads on the routes between blocks, so
-signoff reports each row as met on the schematic. Corners: tt (27 C, 1.2 V), ss_cold (-20 C,
-1.08 V, wcs passives), ss_hot (85 C, 1.08 V, wcs passives) and ff_cold (-20 C, 1.32 V, bcs
-passives). Mismatch rows use six fixed-seed samples at ss_cold and ss_hot. The model's rows
+clone of commit 69afac1 (deterministic: fixed mismatch seeds and a seeded start-up kick). The core,
+the tail mirror and the band bank are drawn, and every row simulates their capacitance extractions,
+each device's parallel fingers merged (`layout/merge.py`). The amplitude loop and the buffers are
+schematic, with estimated wire loads on the routes between blocks, so signoff reports each row as
+met on the schematic. Corners: tt (27 C, 1.2 V), ss_cold (-20 C, 1.08 V, wcs passives), ss_hot
+(85 C, 1.08 V, wcs passives) and ff_cold (-20 C, 1.32 V, bcs passives). Mismatch rows use six
+fixed-seed samples at ss_cold and ss_hot, and level_rest 30 at ss_hot and ff_cold. The model's rows
 (phase_noise, model_agreement and phase_noise_typ) come from the bench model of the same run,
 described in `doc/model.rst`. The datasheet, `doc/datasheet.rst`, holds every row at every corner
 with the branch currents and the curves of that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| freq_typ, code 4 (GHz) | 5.096 to 5.304 | 5.1949 | | | | met |
-| power_typ (mW) | at most 18 | 7.45 | | | | met |
-| pout, weaker output (dBm) | at least -20 | -14.4 | -16.0 | -17.2 | -13.6 | met |
-| startup (ns) | at most 20 | 2.79 | 4.04 | 4.91 | 1.95 | met |
-| startup_mismatch, worst sample (ns) | at most 20 | | 4.23 | 5.41 | | met |
-| band_error (%) | at most 1.5 | 0.04 | 0.54 | 0.51 | 0.42 | met |
-| band_above (%) | at least 8 | 8.42 | 8.48 | 8.50 | 8.22 | met |
-| band_below (%) | at least 8 | 8.88 | 8.93 | 8.97 | 8.69 | met |
-| band_step (%) | at most 3 | 2.84 | 2.86 | 2.86 | 2.77 | met |
-| pushing (MHz/V) | at most 150 | 93.3 | 122.5 | 96.4 | 75.1 | met |
-| iref_step_overshoot (%) | at most 25 | 3.6 | 1.9 | 2.4 | 2.3 | met |
+| freq_typ, code 4 (GHz) | 5.096 to 5.304 | 5.1926 | | | | met |
+| power_typ (mW) | at most 18 | 7.42 | | | | met |
+| pout, weaker output (dBm) | at least -20 | -14.6 | -16.1 | -17.1 | -13.9 | met |
+| startup (ns) | at most 20 | 2.81 | 4.06 | 4.94 | 1.96 | met |
+| startup_mismatch, worst sample (ns) | at most 20 | | 4.15 | 4.97 | | met |
+| band_error (%) | at most 1.5 | 0.14 | 0.56 | 0.52 | 0.22 | met |
+| band_above (%) | at least 8 | 8.47 | 8.48 | 8.47 | 8.32 | met |
+| band_below (%) | at least 8 | 8.89 | 8.91 | 8.93 | 8.76 | met |
+| band_step (%) | at most 3 | 2.87 | 2.87 | 2.86 | 2.82 | met |
+| pushing (MHz/V) | at most 150 | 76.6 | 108.8 | 87.8 | 56.2 | met |
+| iref_step_overshoot (%) | at most 25 | 2.3 | 1.5 | 2.2 | 4.1 | met |
 | line_q, line_z0_ohm, line_swf | 4.9 to 5.1, 49 to 51, 2.16 to 2.24 | 5.00, 50.46, 2.210 | | | | met |
-| phase_noise, Leeson estimate of the model (dBc/Hz) | at most -100 | -107.8 | -106.6 | -105.0 | -108.8 | met |
-| model_agreement (%) | at most 1 | 0.055 | 0.087 | 0.122 | 0.073 | met |
-| phase_noise_typ, stretch (dBc/Hz) | at most -107 | -107.8 | | | | met |
+| phase_noise, Leeson estimate of the model (dBc/Hz) | at most -100 | -107.6 | -106.6 | -105.2 | -108.6 | met |
+| model_agreement (%) | at most 1 | 0.007 | 0.029 | 0.065 | 0.019 | met |
+| phase_noise_typ, stretch (dBc/Hz) | at most -107 | -107.6 | | | | met |
 | lowq_pout, stretch (dBm) | at least -26 | no start | | | | not met |
+| pout_mismatch, worst sample (dBm), own row | at least -20 | | -16.7 | -17.8 | | met |
+| level_rest, worst sample (% of the diode feed), own row | at most 5 | | | 0.148 | 0.051 | met |
+| buffer_pout, 0.20 V drive (dBm), own row | at least -20 | -16.5 | -16.8 | -17.8 | -16.0 | met |
 
-The drawn blocks have their own configurations. Each row's bench also holds the schematic level
-loop (and, for the bank, the line ladder), so signoff judges these rows on the schematic and they
-stay open in `signoff/pending`. The figures are from the extracted block (`signoff sim`):
+The rows marked own row are the project's, in `signoff/bakline.toml`. buffer_pout holds one
+buffer alone and level_rest the loop on the extracted tail mirror.
+
+The drawn blocks have their own configurations, each with one row on that block alone. Their
+benches hold no undrawn cell, so signoff judges the rows on the extractions. The figures are from
+the same `.ci/run`:
 
 | Configuration | DRC | LVS | Row | Figure on the extracted block | Status |
 |---|---|---|---|---|---|
-| bakline_core | pass | match | core_loop_gain, at least 1.6 | 2.49 tt, 2.20 ss_cold, 1.92 ss_hot, 2.86 ff_cold | open |
-| bakline_bank | pass | match | bank_weighting, at most 3% | 2.50 tt, 2.40 ss_cold, 2.42 ss_hot, 2.60 ff_cold | open (tool) |
-| bakline_tail | pass | match | tail_mirror_error, at most 10% | 0.08 tt, 1.43 ss_cold, 0.86 ss_hot, 0.27 ff_cold | open |
+| bakline_core | pass | match | core_loop_gain, at least 1.6 | 2.50 tt, 2.20 ss_cold, 1.93 ss_hot, 2.87 ff_cold | met |
+| bakline_bank | pass | match | bank_weighting, at most 3% | 1.91 tt, 1.77 ss_cold, 1.76 ss_hot, 2.08 ff_cold | met |
+| bakline_tail | pass | match | tail_mirror_error, at most 10% | 0.91 tt, 1.59 ss_cold, 2.35 ss_hot, 0.38 ff_cold | met |
 
-Open rows and parts that are not built yet are listed in `signoff/pending` with their reasons; CI
+Open items and parts that are not built yet are listed in `signoff/pending` with their reasons; CI
 prints that list. The design notes are in `doc/design.rst`, the band bank in `doc/bank.rst`, the
 layout in `doc/layout.rst`, design failures in `doc/failures.rst` and the design review in
 `doc/design_review.rst`.
 
 ![osc at tt: start-up and spectrum](doc/osc_tt.png)
 
-The plot above is generated by `make` (bakline/plot.py) from the osc run at tt.
+The plot above is generated by `make` (bakline/plot.py) from the osc run at tt of the same clone.
 
 ## Use
 
@@ -96,7 +103,9 @@ make test       # pytest, the drawn GDS, the layout rule script, then signoff ru
 make datasheet  # the datasheet's curves and tables in doc/, from the whole sign-off run in build/signoff
 ```
 
-`make gds` draws the core, the bank and the tail mirror into build/gds with KLayout, `make rules`
+`make gds` draws the core, the bank and the tail mirror into build/gds with KLayout, and `make
+extract` extracts them with Magic (`signoff extract layout/extract.toml`) and merges each device's
+parallel fingers into build/merged, the netlists that every configuration simulates. `make rules`
 measures LU.b and the wide-metal spacing rules on them (`layout/rules.py`), and `make plot` renders
 them for the documents. `make design-benches` runs the benches that carry no row (core loop gain and headroom,
 bank branches and the tracking comparison, the bank's level start-up, enable toggled).
@@ -107,22 +116,29 @@ specification's ranges (`crossings/`, outside CI). `make lines` regenerates the 
 
 `signoff run` on each configuration in `signoff/` is the sign-off of this project: the macro's
 rows in `signoff/bakline.toml`, and the drawn blocks with their DRC, LVS, extraction and own rows in
-`signoff/bakline_core.toml`, `bakline_bank.toml` and `bakline_tail.toml`. Only a run that ends
-SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in
-`signoff/pending`. In the run on commit 6e1ae72, `signoff/bakline.toml` ended SIGNOFF PASS and the
-three block configurations SIGNOFF OPEN, so bakline as a whole is not signed off yet. That whole
-`.ci/run` on a clean clone took 41 minutes on 8 cores, most of it in the band sweep (eight 30 ns
-transients at each corner, run as two groups of four), the model bench and the planted faults.
+`signoff/bakline_core.toml`, `bakline_bank.toml` and `bakline_tail.toml`. `signoff` is a tool that
+the project needs, not part of it. Only a run that ends SIGNOFF PASS is signed off. A run that ends
+SIGNOFF OPEN has failed only on rows listed in `signoff/pending`. In the run on commit 69afac1 all
+four configurations ended SIGNOFF PASS, with the three planted faults caught. The fine tune that
+the specification names is not built yet, and the plan's budgets listed in `signoff/pending` are
+open, so no release is cut.
+
+That whole `.ci/run` on a clean clone with an empty HOME took 16.1 minutes on 8 cores: 81 s for
+`make`, and 882 s for `make test`, of which the sign-off of `signoff/bakline.toml` took about
+13 minutes. CI prints each bench's wall time (`python3 -m bakline.times`). The longest runs are the
+band sweep (eight 40 ns transients at each corner, two groups of four, up to 623 s a corner), push,
+the model bench and iref_step (up to 208 s, 199 s and 187 s a corner) and osc (up to 123 s a run,
+16 runs).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, the top level `bakline`, and the generated line ladders with their generator `line.py` |
-| layout/ | klayout.db scripts of the drawn blocks, the layout rule script and the plot script |
+| layout/ | klayout.db scripts of the drawn blocks, the Magic extraction's configuration and the finger merge, the layout rule script and the plot script |
 | crossings/ | configurations that run the benches at the crossings, outside CI |
 | tb/ | ngspice testbenches |
-| bakline/ | raw-file reader, measurements, band selection, line mathematics, the oscillator model and its bench, and the datasheet generator (Python) |
+| bakline/ | raw-file reader, measurements, band selection, line mathematics, the oscillator model and its bench, the datasheet generator and the bench time report (Python) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest suite; inputs that the project writes are in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design notes, model, failures and design review |
