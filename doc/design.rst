@@ -270,9 +270,10 @@ buffer                              4      2.4              8.6
 fault coupling_cap_unit             1      3.5              3.5
 fault bank_bits_swapped             1      14               14
 fault core_gate_to_drain            1      10               10
-bank_steps, core_gain, tail_mirror  4 each under 2               8
+bank_steps, core_gain, tail_mirror  12     1.6              8
 ==================================  =====  ===============  ==========
 
 ``make`` took 81 s, pytest 21 s, and the sign-off of ``signoff/bakline.toml`` 775 s of the
-remaining 882 s. A machine of 2 cores takes about four times as long for the sign-off, which fits
-CI's 120 minutes.
+remaining 882 s. By core count alone, a machine of 2 cores would take about four times as long for
+the sign-off, about 52 minutes, inside CI's 120 minutes. That is an estimate; no run was made on
+2 cores.
