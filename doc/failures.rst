@@ -150,7 +150,7 @@ overshoot in every form tried. Mirror offsets in the loop leave about 86 uA of s
 amplitude at ss_hot, which is most of the 12.7% to 28.3% of tail_mirror_error against 10%.
 
 Loop revision for the tail mirror and the steal bound
-----------------------------------------------------
+-----------------------------------------------------
 
 tail_mirror_error missed its 10% by 12.7% to 28.3% with the fourth loop. Probing a copy of the
 ``tail_mirror`` deck at the four corners showed two causes. The error stage left 60 uA to 76 uA of
