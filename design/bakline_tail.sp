@@ -10,7 +10,7 @@ XMNP pbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=2       ; copy of the referen
 XMPD pbias pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=4      ; PMOS diode at 100 uA, wide so pbias leaves XMNP saturated at ss and 1.08 V
 
 * tail diode on ctrl, trimmed by the level loop
-XMPT feed pbias vdd vdd sg13_lv_pmos w=192u l=1u ng=16     ; 400 uA into the tail diode, the full setting; keeps the pole of ctrl high at ff_cold, where the loop leaves the diode about 140 uA
+XMPT feed pbias vdd vdd sg13_lv_pmos w=192u l=1u ng=16     ; 400 uA into the tail diode, the full setting; keeps the pole of ctrl high at ff_cold, where the loop leaves the diode about 120 uA
 XMPS ctrl enb feed vdd sg13_lv_pmos w=16u l=0.13u ng=8      ; opens the feed while en is low; drops 0.23 V to 0.25 V at 400 uA, which leaves XMPT 0.25 V at ss_cold
 XMTD tail_diode ctrl vss vss sg13_lv_nmos w=48u l=0.13u ng=8   ; one tenth of the tail
 XMTC ctrl ngate tail_diode vss sg13_lv_nmos w=7.2u l=0.13u ng=4  ; cascode from ngate, holds the diode's drain near the tail node so DIBL does not skew the ratio

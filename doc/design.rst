@@ -188,7 +188,8 @@ bcs passives (ff_hot_low), ss devices with bcs passives at -20 C and 85 C and 1.
 ss_bcs_hot), and ff devices with wcs passives at -20 C and 1.32 V (ff_wcs_cold). The figures below
 come from one run of each bench at the five crossings (``make crossings``, outside CI) with the
 merged extraction of the core, tail mirror and bank, the unit MIM at 8.75 um and the loop's error
-stage at 1.3 times and 48 times.
+stage at 1.3 times and 48 times. band ran its codes for 30 ns then, before they grew to 40 ns, and
+every code settled.
 
 ===================================  ============  ==========  ===========  ==========  ===========
 Figure                               ss_cold_high  ff_hot_low  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold
