@@ -25,6 +25,11 @@ def value(text):
     return number * UNITS[suffix.lower()] if suffix else number
 
 
+def is_mos(fields):
+    """Whether a netlist line, split into fields, is an instance of a kit MOS."""
+    return len(fields) >= 6 and fields[0].lower().startswith("x") and bool(MOS.match(fields[5]))
+
+
 def parse_mos(fields, line_number):
     """Split a MOS instance into its pins, model and parameters."""
     if len(fields) < 6:
@@ -62,7 +67,7 @@ def merge(text):
     order = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x") or not MOS.match(fields[5]):
+        if not is_mos(fields):
             order.append(line)
             continue
         name, drain, gate, source, bulk, model, params, count = parse_mos(fields, number)
@@ -120,7 +125,7 @@ def explicit(text):
     out = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if len(fields) >= 6 and fields[0].lower().startswith("x") and MOS.match(fields[5]):
+        if is_mos(fields):
             parse_mos(fields, number)
             for index, field in enumerate(fields[6:], 6):
                 key, text_value = field.split("=")
@@ -148,8 +153,7 @@ def main():
         return 1
 
     def count(netlist):
-        return sum(1 for line in netlist.splitlines()
-                   if len(line.split()) >= 6 and MOS.match(line.split()[5]))
+        return sum(1 for line in netlist.splitlines() if is_mos(line.split()))
 
     with open(args.target, "w") as stream:
         stream.write(f"* written by layout/merge.py from {args.source}\n")

@@ -18,7 +18,7 @@ def instances(text):
     found = {}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) >= 6 and merge.MOS.match(fields[5]):
+        if merge.is_mos(fields):
             params = dict(field.split("=") for field in fields[6:])
             found[fields[0]] = (fields[1:5], fields[5],
                                 {key: merge.value(value) for key, value in params.items()})
