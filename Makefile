@@ -11,7 +11,7 @@ export KLAYOUT_PATH
 
 CORNER ?= tt
 
-.PHONY: all deps osc model gds extract rules plot test pytest signoff lines design-benches crossings datasheet clean
+.PHONY: all deps osc model gds extract rules plot test pytest signoff lines design-benches crossings sixteen datasheet clean
 
 all: osc
 
@@ -79,6 +79,8 @@ design-benches: $(STAMP) extract
 	$(SIGNOFF) sim $(CONFIG) bank_branch --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_branch
 	$(SIGNOFF) sim $(CONFIG) bank_compare --corner tt,ss_cold,ss_hot,ff_cold --out build/bank_compare
 	$(SIGNOFF) sim $(CONFIG) enable --corner ss_cold,ss_hot --out build/enable
+	$(SIGNOFF) sim $(CONFIG) tune_cv --corner tt,ss_cold,ss_hot,ff_cold --out build/tune_cv
+	$(SIGNOFF) sim $(CONFIG) tune_card --corner tt,ss_cold,ss_hot,ff_cold --out build/tune_card
 
 # Run osc, band and each block's shortest bench once at the crossings; the results go in doc/design.rst.
 # A row missed at a crossing does not stop the others, since rows such as freq_typ hold at tt only
@@ -89,6 +91,14 @@ crossings: $(STAMP) extract
 	-$(SIGNOFF) sim crossings/bakline_core.toml core_gain --corner $(CROSSINGS) --samples 0 --out build/crossings/core_gain
 	-$(SIGNOFF) sim crossings/bakline_tail.toml tail_mirror --corner $(CROSSINGS) --samples 0 --out build/crossings/tail_mirror
 	-$(SIGNOFF) sim crossings/bakline_bank.toml bank_steps --corner $(CROSSINGS) --samples 0 --out build/crossings/bank_steps
+	-$(SIGNOFF) sim crossings/bakline.toml tune_swing --corner $(CROSSINGS) --samples 0 --out build/crossings/tune_swing
+
+# Run the small-signal band and tune benches at all 16 crossings of process, passives, temperature
+# and supply; the results go in doc/bank.rst and doc/design.rst
+SIXTEEN := ss_cold,ss_hot,ff_cold,$(CROSSINGS),ss_hot_high,ss_bcs_cold_high,ss_bcs_hot_high,ff_cold_low,ff_hot,ff_wcs_cold_low,ff_wcs_hot_low,ff_wcs_hot
+sixteen: $(STAMP) extract
+	-$(SIGNOFF) sim crossings/sixteen.toml tune_swing --corner $(SIXTEEN) --samples 0 --out build/sixteen/tune_swing
+	-$(SIGNOFF) sim crossings/sixteen.toml bank_compare --corner $(SIXTEEN) --samples 0 --out build/sixteen/bank_compare
 
 # Draw the datasheet figures and write its results table from the whole sign-off run
 datasheet: $(STAMP)

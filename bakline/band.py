@@ -7,8 +7,8 @@ from bakline import measure, ngspice, raw
 DECK = os.path.join("tb", "band.sp")
 STOP = 40e-9
 SWEEP = "foreach band_code 0 1 2 3 4 5 6 7"
-# Two groups of four codes halve the wall time of a corner
-CODE_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
+# Four groups of two codes keep the longest run short in a whole sign-off run
+CODE_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))
 
 
 def environment(name):

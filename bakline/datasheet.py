@@ -15,10 +15,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from bakline import band, measure, model, raw, step
+from bakline import band, measure, model, raw, step, tune
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FIGURE_SIZE = (7, 4)
+TUNE_FIGURE_SIZE = (11, 4.5)
 DPI = 72
 LIMITS = Path("signoff") / "bakline.limits.toml"
 CONFIG = Path("signoff") / "bakline.toml"
@@ -29,6 +30,8 @@ SPECTRUM_GHZ = 25
 SPECTRUM_FLOOR_DBM = -120
 OFFSETS = np.logspace(4, 8, 161)
 PN_TOLERANCE_DB = 0.1
+LEVEL_TOLERANCE_V = 1e-6
+KVCO_TOLERANCE = 1e-6
 
 # Give each corner its own marker, because the two slow corners nearly coincide
 MARKERS = {"tt": "o", "ss_cold": "v", "ss_hot": "^", "ff_cold": "s"}
@@ -37,18 +40,28 @@ LINES = {"tt": "-", "ss_cold": "--", "ss_hot": ":", "ff_cold": "-"}
 DRAWN = ("bakline_core", "bakline_tail", "bakline_bank")
 MODEL_KEYS = ("corner", "freq_ghz", "amplitude_v", "tail_ma", "steal_ua", "f_small_ghz", "q",
               "noise_factor", "signal_power_w", "temperature_k", "pn_dbc", "osc_freq_ghz",
-              "freq_error_pct", "branch_ma")
+              "freq_error_pct", "branch_ma", "pn_leeson_dbc", "pn_fm_dbc")
+TUNE_KEYS = ("corner", "vdd", "f_centre_ghz", "f_up_ghz", "f_down_ghz", "tune_up_pct",
+             "tune_down_pct", "picked_code", "kvco_ratio", "kvco_ratio_code",
+             "kvco_max_mhz_per_v", "kvco_min_mhz_per_v", "lock_vtune_v", "levels_v",
+             "curves_ghz")
+CODE_KEYS = ("picked_code", "kvco_ratio_code")
+ARRAY_KEYS = ("levels_v", "curves_ghz")
 
 OWN_SOURCES = ("model", "line")
-BLOCK_SOURCES = ("buffer", "level_rest")
+BLOCK_SOURCES = ("buffer", "level_rest", "tune_swing")
 SOURCE_NOTE = (
     "Rows from the model are estimates of the Python model of the oscillator. "
     "Rows from the line are simulations of the line's RLGC ladder alone. "
     "Rows from buffer and level_rest are transistor simulations of one buffer or the level "
     "loop, schematic, on the extracted tail mirror. "
+    "The row tune_swing is a small-signal simulation of the fine tune alone, schematic. "
     "Every row from the macro comes from transistor simulations in which the drawn core, "
-    "tail mirror and bank are extracted (capacitance only) and the level loop and buffers "
-    "are schematic.")
+    "tail mirror and bank are extracted (capacitance only) and the level loop, the fine tune "
+    "and the buffers are schematic. The fine tune is not drawn yet. "
+    "Its rows tune_up and tune_down compare plateaus of one transistor transient at code 4, "
+    "while kvco_ratio and tune_lock come from the model's small-signal resonance curves of "
+    "the macro with the line, scaled onto the transient's frequency at 0.55 V.")
 
 
 class DatasheetError(Exception):
@@ -133,21 +146,107 @@ def slowest_corner(values):
     return slowest["corner"], slowest["value"]
 
 
-def read_model(path, corner):
-    """Contents of a model bench's model.json, with every key checked."""
+def read_json(path, keys, corner):
+    """Contents of a bench's JSON record, with its keys and corner checked."""
     try:
         with open(path) as stream:
             data = json.load(stream)
     except OSError as error:
         raise DatasheetError(f"{path}: cannot read ({error.strerror})") from error
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DatasheetError(f"{path}: not JSON ({error})") from error
-    missing = [key for key in MODEL_KEYS if key not in data]
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path}: holds no JSON object")
+    missing = [key for key in keys if key not in data]
     if missing:
         raise DatasheetError(f"{path}: no key {', '.join(missing)}")
     if data["corner"] != corner:
         raise DatasheetError(f"{path}: holds corner {data['corner']!r}, not {corner}")
     return data
+
+
+def number(value, path, key):
+    """A finite number of a JSON record as a float."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{path}: {key} is {value!r}, not a finite number")
+    return float(value)
+
+
+def read_model(path, corner):
+    """Contents of a model bench's model.json, with every key checked."""
+    data = read_json(path, MODEL_KEYS, corner)
+    for key in MODEL_KEYS:
+        if key not in ("corner", "branch_ma"):
+            data[key] = number(data[key], path, key)
+    if not isinstance(data["branch_ma"], dict) or not data["branch_ma"]:
+        raise DatasheetError(f"{path}: branch_ma holds no branch currents")
+    for name, value in data["branch_ma"].items():
+        data["branch_ma"][name] = number(value, path, f"branch_ma {name}")
+    return data
+
+
+def array(value, path, key, shape):
+    try:
+        values = np.array(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: {key} is not an array of numbers") from error
+    if values.shape != shape:
+        raise DatasheetError(f"{path}: {key} has shape {values.shape}, not {shape}")
+    if not np.all(np.isfinite(values)):
+        raise DatasheetError(f"{path}: {key} holds NaN or infinity")
+    return values
+
+
+def curve_gains(levels, row):
+    """K_VCO in MHz/V between neighbouring levels of one curve in GHz, and the levels' midpoints."""
+    gains = -np.diff(row) / np.diff(levels) * 1e3
+    return (levels[:-1] + levels[1:]) / 2, gains
+
+
+def read_tune(path, corner, vdd):
+    """Contents of a tune bench's tune.json, with every key and the curves' shape checked."""
+    data = read_json(path, TUNE_KEYS, corner)
+    for key in TUNE_KEYS:
+        if key in CODE_KEYS:
+            code = data[key]
+            if isinstance(code, bool) or not isinstance(code, int) \
+                    or not 0 <= code < measure.BAND_CODES:
+                raise DatasheetError(f"{path}: {key} is {code!r}, not a band code")
+        elif key not in ("corner", *ARRAY_KEYS):
+            data[key] = number(data[key], path, key)
+    if abs(data["vdd"] - vdd) > LEVEL_TOLERANCE_V:
+        raise DatasheetError(f"{path}: ran at vdd {data['vdd']:g} V, not the corner's {vdd:g} V")
+
+    # Check the vtune levels against the window of this supply
+    levels = array(data["levels_v"], path, "levels_v", (tune.LEVELS,))
+    window = (tune.EDGE, vdd - tune.EDGE)
+    if np.any(np.diff(levels) <= 0) or abs(levels[0] - window[0]) > LEVEL_TOLERANCE_V \
+            or abs(levels[-1] - window[1]) > LEVEL_TOLERANCE_V:
+        raise DatasheetError(f"{path}: levels_v do not rise from {window[0]:g} V "
+                             f"to {window[1]:g} V")
+    curves = array(data["curves_ghz"], path, "curves_ghz", (measure.BAND_CODES, tune.LEVELS))
+    if np.any(curves <= 0):
+        raise DatasheetError(f"{path}: curves_ghz holds a frequency that is not positive")
+    data["levels_v"], data["curves_ghz"] = levels, curves
+
+    # Draw K_VCO from the curve only if it agrees with the figures that the bench recorded
+    _, gains = curve_gains(levels, curves[data["picked_code"]])
+    for key, value in (("kvco_min_mhz_per_v", np.min(gains)),
+                       ("kvco_max_mhz_per_v", np.max(gains))):
+        if not math.isclose(value, data[key], rel_tol=KVCO_TOLERANCE):
+            raise DatasheetError(f"{path}: curves_ghz gives {value:.6g} MHz/V for code "
+                                 f"{data['picked_code']}, but {key} is {data[key]:.6g}")
+    return data
+
+
+def extreme_corners(tunes):
+    """Corners of the lowest and of the highest transistor frequency at code 4 and 0.55 V."""
+    missing = [corner for corner in CORNERS if corner not in tunes]
+    if missing:
+        raise DatasheetError(f"no tune record at {', '.join(missing)}")
+    slowest = min(CORNERS, key=lambda corner: tunes[corner]["f_centre_ghz"])
+    fastest = max(CORNERS, key=lambda corner: tunes[corner]["f_centre_ghz"])
+    return slowest, fastest
 
 
 def project_root(run):
@@ -190,6 +289,7 @@ def inputs(run, slowest):
     paths.append(spec / "osc" / "tt" / "osc.raw")
     paths.append(spec / "iref_step" / "tt" / "iref_step.raw")
     paths += [spec / "model" / corner / "model.json" for corner in CORNERS]
+    paths += [spec / "tune" / corner / "tune.json" for corner in CORNERS]
     return list(dict.fromkeys(paths))
 
 
@@ -447,28 +547,113 @@ def step_figure(path):
                   legend="lower right")
 
 
-def phase_noise_figure(run):
-    """Leeson estimate of the phase noise against offset at every corner."""
+def phase_noise_figure(run, run_name):
+    """Leeson estimate against offset at every corner, with the FM term and the total at 1 MHz."""
     figure, axes = new_figure()
     for corner in CORNERS:
         path = Path(run) / "spec" / "model" / corner / "model.json"
         data = read_model(path, corner)
-        noise = model.leeson(data["freq_ghz"] * 1e9, data["q"], data["noise_factor"],
-                             data["signal_power_w"], data["temperature_k"], OFFSETS)
+        leeson = (data["freq_ghz"] * 1e9, data["q"], data["noise_factor"],
+                  data["signal_power_w"], data["temperature_k"])
+        noise = model.leeson(*leeson, OFFSETS)
 
-        # Check the curve against the figure that the model bench recorded at 1 MHz
-        at_offset = float(model.leeson(data["freq_ghz"] * 1e9, data["q"], data["noise_factor"],
-                                       data["signal_power_w"], data["temperature_k"]))
-        if abs(at_offset - data["pn_dbc"]) > PN_TOLERANCE_DB:
+        # Check the curve and the total against the figures that the model bench recorded
+        at_offset = float(model.leeson(*leeson))
+        if abs(at_offset - data["pn_leeson_dbc"]) > PN_TOLERANCE_DB:
             raise DatasheetError(f"{path}: Leeson gives {at_offset:.2f} dBc/Hz at "
-                                 f"{model.OFFSET:g} Hz, but pn_dbc is {data['pn_dbc']:.2f}")
-        progress(f"phase noise {corner}: {at_offset:.2f} dBc/Hz at {model.OFFSET:g} Hz")
-        axes.semilogx(OFFSETS, noise, linestyle=LINES[corner], label=corner)
+                                 f"{model.OFFSET:g} Hz, but pn_leeson_dbc is "
+                                 f"{data['pn_leeson_dbc']:.2f}")
+        total = model.power_sum(data["pn_leeson_dbc"], data["pn_fm_dbc"])
+        if abs(total - data["pn_dbc"]) > PN_TOLERANCE_DB:
+            raise DatasheetError(f"{path}: pn_dbc is {data['pn_dbc']:.2f} dBc/Hz, but "
+                                 f"pn_leeson_dbc and pn_fm_dbc add up to {total:.2f}")
+        progress(f"phase noise {corner}: Leeson {at_offset:.2f}, FM term "
+                 f"{data['pn_fm_dbc']:.2f}, total {data['pn_dbc']:.2f} dBc/Hz "
+                 f"at {model.OFFSET:g} Hz")
 
+        curve, = axes.semilogx(OFFSETS, noise, linestyle=LINES[corner],
+                               label=f"{corner}, Leeson")
+        axes.plot(model.OFFSET, data["pn_fm_dbc"], marker="x", color=curve.get_color())
+        axes.plot(model.OFFSET, data["pn_dbc"], marker="D", markersize=5, fillstyle="none",
+                  color=curve.get_color())
+
+    # Name the two marks once, in black, for all corners
+    axes.plot([], [], marker="x", color="black", linestyle="none",
+              label=f"FM term at {model.OFFSET / 1e6:g} MHz")
+    axes.plot([], [], marker="D", markersize=5, fillstyle="none", color="black",
+              linestyle="none", label=f"total at {model.OFFSET / 1e6:g} MHz")
     axes.set_xlim(OFFSETS[0], OFFSETS[-1])
     axes.grid(alpha=0.3, which="both")
-    return finish(figure, axes, "offset (Hz)", "phase noise, Leeson estimate (dBc/Hz)",
-                  "Phase noise, Leeson estimate of the model", legend="best")
+    return finish(figure, axes, "offset (Hz)", "phase noise, model estimate (dBc/Hz)",
+                  f"Phase noise, model estimates, {run_name}", legend="best")
+
+
+def mark_window(axes, levels, colour="grey", label=None):
+    for edge in (levels[0], levels[-1]):
+        axes.axvline(edge, color=colour, linestyle=":", linewidth=0.8, label=label)
+        label = None
+
+
+def tune_figure(tunes, run_name):
+    """Frequency against vtune for every code at tt and at the slowest and fastest corners."""
+    slowest, fastest = extreme_corners(tunes)
+    shown = list(dict.fromkeys(("tt", slowest, fastest)))
+    roles = {corner: [] for corner in shown}
+    roles[slowest].append("slowest")
+    roles[fastest].append("fastest")
+    progress(f"tune: slowest {slowest} ({tunes[slowest]['f_centre_ghz']:.4f} GHz), "
+             f"fastest {fastest} ({tunes[fastest]['f_centre_ghz']:.4f} GHz) at code 4 and "
+             f"{tune.CENTRE:g} V")
+
+    figure, panels = plt.subplots(1, len(shown), figsize=TUNE_FIGURE_SIZE, sharey=True,
+                                  squeeze=False)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, measure.BAND_CODES))
+    for axes, corner in zip(panels[0], shown):
+        record = tunes[corner]
+        levels = record["levels_v"]
+        for code, row in enumerate(record["curves_ghz"]):
+            axes.plot(levels, row, color=colours[code], linewidth=1, label=f"code {code}")
+
+        # Mark the three plateaus of the code 4 transient
+        axes.plot([levels[0], tune.CENTRE, levels[-1]],
+                  [record["f_up_ghz"], record["f_centre_ghz"], record["f_down_ghz"]],
+                  marker="o", fillstyle="none", color="black", linestyle="none",
+                  label="code 4, transistor plateaus")
+        axes.axhline(measure.TARGET_GHZ, color="grey", linestyle="--", linewidth=0.8,
+                     label=f"{measure.TARGET_GHZ:.2f} GHz")
+        mark_window(axes, levels, label="window edges")
+
+        name = ", ".join([corner, *roles[corner]])
+        axes.set_title(f"{name}, vdd {record['vdd']:g} V")
+        axes.set_xlabel("vtune (V)")
+        axes.grid(alpha=0.3)
+
+    panels[0][0].set_ylabel("frequency (GHz)")
+    handles, labels = panels[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="center right", fontsize="small")
+    figure.suptitle(f"Frequency against vtune, model's small-signal curves scaled onto the "
+                    f"code 4 transient, {run_name}")
+    figure.tight_layout(rect=(0, 0, 0.84, 1))
+    return figure
+
+
+def kvco_figure(tunes, run_name):
+    """K_VCO of the picked code against vtune at every corner."""
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        record = tunes[corner]
+        code = record["picked_code"]
+        middles, gains = curve_gains(record["levels_v"], record["curves_ghz"][code])
+        progress(f"kvco {corner}: code {code}, {np.min(gains):.1f} to {np.max(gains):.1f} MHz/V")
+        curve, = axes.plot(middles, gains, marker=MARKERS[corner], markersize=5,
+                           linestyle=LINES[corner], label=f"{corner}, code {code}")
+        mark_window(axes, record["levels_v"], curve.get_color())
+
+    axes.set_ylim(bottom=0)
+    axes.grid(alpha=0.3)
+    return finish(figure, axes, "vtune (V)", "K_VCO (MHz/V)",
+                  f"K_VCO of the picked code, model's small-signal curves, {run_name}",
+                  legend="best")
 
 
 def supply_table(run, run_name, label):
@@ -491,6 +676,45 @@ def supply_table(run, run_name, label):
         lines += [f"   * - {name}", *[f"     - {cells[corner]:.3f}" for corner in CORNERS]]
     lines += ["   * - total", *[f"     - {sum(cells[corner] for cells in branches.values()):.3f}"
                                  for corner in CORNERS]]
+    return "\n".join(lines) + "\n"
+
+
+def tune_table(tunes, run, label, run_name):
+    """Picked code, lock vtune, K_VCO and tune range at every corner, with the model's FM term."""
+    lines = [f".. Generated by bakline/datasheet.py from the run folder {label}, {run_name}.",
+             ".. Run `make datasheet` to write it again.",
+             "",
+             f"These figures come from the tune and model benches of the sign-off run of "
+             f"{run_name}. The fine tune is schematic. Tune up and tune down compare the "
+             "plateaus of one transistor transient at code 4. The code, the lock vtune and "
+             "K_VCO come from the small-signal curves, and the K_VCO ratio is the worst of all "
+             "band codes. The FM term is a model estimate of the fine tune's bias noise, not a "
+             "transistor noise simulation.",
+             "",
+             ".. list-table:: Fine tune",
+             "   :header-rows: 1",
+             "",
+             "   * - Corner",
+             "     - Code",
+             "     - Lock vtune (V)",
+             "     - K_VCO min (MHz/V)",
+             "     - K_VCO max (MHz/V)",
+             "     - K_VCO ratio (worst code)",
+             "     - Tune up (%)",
+             "     - Tune down (%)",
+             f"     - FM term at {model.OFFSET / 1e6:g} MHz, model estimate (dBc/Hz)"]
+    for corner in CORNERS:
+        record = tunes[corner]
+        data = read_model(Path(run) / "spec" / "model" / corner / "model.json", corner)
+        lines += [f"   * - {corner}",
+                  f"     - {record['picked_code']}",
+                  f"     - {record['lock_vtune_v']:.3f}",
+                  f"     - {record['kvco_min_mhz_per_v']:.1f}",
+                  f"     - {record['kvco_max_mhz_per_v']:.1f}",
+                  f"     - {record['kvco_ratio']:.2f} (code {record['kvco_ratio_code']})",
+                  f"     - {record['tune_up_pct']:.2f}",
+                  f"     - {record['tune_down_pct']:.2f}",
+                  f"     - {data['pn_fm_dbc']:.1f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -526,6 +750,9 @@ def build(args):
     label = run_label(run, root)
     table = results_table(values, rows, label, run_name)
     supply = supply_table(run, run_name, label)
+    tunes = {corner: read_tune(run / "spec" / "tune" / corner / "tune.json", corner,
+                               supplies[corner]) for corner in CORNERS}
+    tune_text = tune_table(tunes, run, label, run_name)
     check_extraction(run, {bench_of(rows[entry["row"]]) for entry in values
                            if source(rows[entry["row"]]) == "macro"})
     progress(f"table: {len(dict.fromkeys(entry['row'] for entry in values))} rows")
@@ -538,7 +765,9 @@ def build(args):
                                                 supplies[slowest], startup_ns),
         "datasheet_spectrum.png": spectrum_figure(spec / "osc" / "tt" / "osc.raw"),
         "datasheet_step.png": step_figure(spec / "iref_step" / "tt" / "iref_step.raw"),
-        "datasheet_phase_noise.png": phase_noise_figure(run),
+        "datasheet_phase_noise.png": phase_noise_figure(run, run_name),
+        "datasheet_tune.png": tune_figure(tunes, run_name),
+        "datasheet_kvco.png": kvco_figure(tunes, run_name),
     }
 
     out.mkdir(parents=True, exist_ok=True)
@@ -550,6 +779,8 @@ def build(args):
     progress(f"wrote {out / 'datasheet_results.rst'}")
     (out / "datasheet_supply.rst").write_text(supply)
     progress(f"wrote {out / 'datasheet_supply.rst'}")
+    (out / "datasheet_tune.rst").write_text(tune_text)
+    progress(f"wrote {out / 'datasheet_tune.rst'}")
 
 
 def main(argv=None):

@@ -165,6 +165,22 @@ def leeson(f0, q, factor, power, temperature, offset=OFFSET):
     return 10 * np.log10(2 * factor * BOLTZMANN * temperature / power * spread)
 
 
+def fm_noise(kvco, density, offset=OFFSET):
+    """Phase noise in dBc/Hz of a noise voltage density on the tuning node, K^2 S / (2 df^2)."""
+    if not (np.isfinite(kvco) and np.isfinite(density) and kvco > 0 and density > 0):
+        raise ModelError(f"the FM term needs a finite K_VCO > 0 and S_v > 0 "
+                         f"(K_VCO {kvco:.3g} Hz/V, S_v {density:.3g} V^2/Hz)")
+    return float(10 * np.log10(kvco ** 2 * density / (2 * offset ** 2)))
+
+
+def power_sum(first, second):
+    """Two noise terms in dBc/Hz added as powers."""
+    if not (np.isfinite(first) and np.isfinite(second)):
+        raise ModelError(f"cannot add {first} and {second} dBc/Hz")
+    larger, smaller = max(first, second), min(first, second)
+    return float(larger + 10 * np.log10(1 + 10 ** ((smaller - larger) / 10)))
+
+
 def signal_power(amplitude, tank_conductance):
     """Power that a per-node amplitude spends in the tank, over both nodes."""
     return 2 * 0.5 * amplitude ** 2 * tank_conductance
@@ -172,3 +188,24 @@ def signal_power(amplitude, tank_conductance):
 
 def kelvin(celsius):
     return celsius + CELSIUS
+
+
+def tune_density(shares, densities):
+    """Noise density on vtune that moves the frequency as the segments' own noise does.
+
+    shares are the segments' parts of K_VCO on one node. The two nodes' segments are alike but
+    their noise is independent, and each moves the frequency half as much as vtune does, so each
+    node contributes share^2 / 4 of its density and the pair share^2 / 2.
+    """
+    shares = np.asarray(shares, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if shares.shape != densities.shape or shares.size == 0:
+        raise ModelError("one share of K_VCO is needed for each segment's noise density")
+    if not (np.all(np.isfinite(shares)) and np.all(np.isfinite(densities))):
+        raise ModelError("NaN or infinity in the segments' shares or densities")
+    if np.any(shares < -1e-3) or abs(np.sum(shares) - 1) > 1e-6:
+        raise ModelError(f"the segments' shares of K_VCO ({', '.join(f'{s:.3g}' for s in shares)}) "
+                         f"must be positive and add up to 1")
+    if np.any(densities <= 0):
+        raise ModelError("a segment's noise density is not positive")
+    return float(np.sum(np.clip(shares, 0, None) ** 2 / 2 * densities))

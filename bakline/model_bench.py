@@ -11,6 +11,7 @@ from bakline import measure, model, ngspice, raw, topology
 
 DECKS = "tb"
 OSC_DECK = os.path.join(DECKS, "osc.sp")
+START_DECK = os.path.join(DECKS, "model_start.sp")
 OSC_STOP = 40e-9
 CHOKE = 1e-6
 JOBS = 3
@@ -21,9 +22,13 @@ STEALS = (0.0, 130e-6, 260e-6, 390e-6)
 DRIVE_STOP = 3e-9
 PERIODS = 4
 
-BLOCKS = ("Xcore", "Xtail", "Xlevel", "Xbank", "Xbufp", "Xbufn")
+BLOCKS = ("Xcore", "Xtail", "Xlevel", "Xbank", "Xtune", "Xbufp", "Xbufn")
 OPEN_PINS = ("level_ctrl", "ctrl")
 LOOP_PINS = ("level_gp", "level_gn", "level_ctrl", "ctrl", "ngate")
+
+# Fine tune: vtune levels for K_VCO in V, and segments per node
+TUNE_LEVELS = (0.50, 0.60)
+SEGMENTS = 5
 
 
 def report(message):
@@ -50,6 +55,8 @@ def copies():
                                                   ("Xlevel", "ctrl"): "level_ctrl"},
                           expose=["ctrl", "ngate"]),
         topology.open_top("bakline_passive", omit=["Xcore", "Xlevel"], expose=["gp", "gn"]),
+        topology.open_top("bakline_drive", rewire={("Xlevel", "ctrl"): "level_ctrl"},
+                          omit=["Xtune"], probes=[("Xcore", "tail")], expose=["ctrl"]),
     ])
 
 
@@ -109,6 +116,45 @@ def drive_deck(folder, includes, index, steal, freq):
                        (".param fdrive", f".param fdrive = {freq:.9g}")], template)
 
 
+def tune_drive_deck(folder, includes, freq):
+    """The tune alone, driven at every amplitude of the grid."""
+    lines = []
+    for number, amplitude in enumerate(AMPLITUDES):
+        lines += [f"alterparam amplitude = {amplitude}", "reset", "option method=gear reltol=1e-4",
+                  f"tran 2p {DRIVE_STOP:g} 0 2p",
+                  f"write model_tune_drive_a{number}.raw v(node_p) v(node_n) i(bdrive_p) "
+                  f"i(bdrive_n)"]
+    source = os.path.join(DECKS, "model_tune_drive.sp")
+    with open(source) as stream:
+        text = stream.read()
+    loop = re.search(r"(?ms)^foreach level .*?^end\n", text)
+    if not loop:
+        raise model.ModelError(f"{source} has no foreach loop over the amplitude")
+    template = os.path.join(folder, "model_tune_drive.template")
+    with open(template, "w") as stream:
+        stream.write(text.replace(loop.group(0), "\n".join(lines) + "\n"))
+    return write_deck(folder, "model_tune_drive", includes,
+                      [(".param fdrive", f".param fdrive = {freq:.9g}")], template)
+
+
+def start_name(level):
+    return f"model_start_v{round(level * 100):03d}"
+
+
+def start_deck(folder, includes, level):
+    """model_start at another vtune level, writing its own raw file."""
+    name = start_name(level)
+    with open(START_DECK) as stream:
+        write = re.search(r"(?m)^write model_start\.raw .*$", stream.read())
+    if not write:
+        raise model.ModelError(f"{START_DECK} has no line 'write model_start.raw ...'")
+    return write_deck(folder, name, includes,
+                      [(".param tune_level", f".param tune_level = {level:g}"),
+                       ("write model_start.raw", write.group(0).replace("model_start.raw",
+                                                                        f"{name}.raw"))],
+                      START_DECK)
+
+
 # Runs
 
 class Pool:
@@ -162,9 +208,9 @@ def held_node(plot, positive, negative):
     return 2 / (plot[positive] - plot[negative]) - 2 / (1j * 2 * np.pi * freq * CHOKE)
 
 
-def read_start(folder):
+def read_start(folder, name="model_start"):
     """Line odd-mode admittance, node admittance at the start-up bias and the passive node's."""
-    plot = raw.last_plot(os.path.join(folder, "model_start.raw"), "ac")
+    plot = raw.last_plot(os.path.join(folder, f"{name}.raw"), "ac")
     y11 = -plot["i(vline_a)"]
     y21 = -plot["i(vline_b)"]
     abcd = model.abcd_from_y(y11, y21, y21, y11)
@@ -206,6 +252,21 @@ def read_drive(folder, index, number, freq):
     return model.node_admittance(voltage, current), tail, abs(gates) / abs(2 * voltage)
 
 
+def read_tune_drive(folder, number, freq):
+    """Large-signal admittance of the tune alone, per node, at one amplitude of the grid."""
+    path = os.path.join(folder, f"model_tune_drive_a{number}.raw")
+    plot = raw.last_plot(path, "tran")
+    time_axis = np.real(plot["time"])
+    if time_axis[-1] < DRIVE_STOP * 0.999:
+        raise model.ModelError(f"{path} stops at {time_axis[-1]:.3g} s")
+    voltage = model.phasor(time_axis, np.real(plot["v(node_p)"] - plot["v(node_n)"]), freq,
+                           PERIODS) / 2
+    # The source's current flows out of the node into its positive pin
+    current = -model.phasor(time_axis, np.real(plot["i(bdrive_p)"] - plot["i(bdrive_n)"]), freq,
+                            PERIODS) / 2
+    return model.node_admittance(voltage, current)
+
+
 def read_noise(folder):
     plot = raw.last_plot(os.path.join(folder, "model_noise.raw"))
     spectrum = np.abs(plot["onoise_spectrum"])
@@ -214,11 +275,48 @@ def read_noise(folder):
     return float(spectrum[0] ** 2)
 
 
+def read_kvco(folder):
+    """Tuning gain in Hz/V from the small-signal resonance at the two vtune levels."""
+    freqs = []
+    for level in TUNE_LEVELS:
+        data = read_start(folder, start_name(level))
+        freqs.append(model.resonance(data["freq"], data["line"], data["node"]))
+    gain = (freqs[0] - freqs[1]) / (TUNE_LEVELS[1] - TUNE_LEVELS[0])
+    if not gain > 0:
+        raise model.ModelError(f"the frequency does not fall as vtune rises: "
+                               f"{freqs[0] / 1e9:.4f} GHz at {TUNE_LEVELS[0]} V, "
+                               f"{freqs[1] / 1e9:.4f} GHz at {TUNE_LEVELS[1]} V")
+    return gain
+
+
+def read_tune_share(folder):
+    """Each segment's part of the tune's capacitance step around tune_level on one node."""
+    plot = raw.last_plot(os.path.join(folder, "model_tune_share.raw"), "ac")
+    steps = np.array([float(np.real(plot[f"v(xbelow.chan_p{segment})"][0]
+                                    - plot[f"v(xabove.chan_p{segment})"][0]))
+                      for segment in range(SEGMENTS)])
+    if not np.sum(steps) > 0:
+        raise model.ModelError("the tune's capacitance does not rise with vtune")
+    return steps / np.sum(steps)
+
+
+def read_tune_noise(folder):
+    """Noise voltage density in V^2/Hz at each segment's channel node."""
+    densities = []
+    for segment in range(SEGMENTS):
+        path = os.path.join(folder, f"model_tune_noise_p{segment}.raw")
+        spectrum = np.abs(raw.last_plot(path)["onoise_spectrum"])
+        if spectrum.size != 1 or not np.isfinite(spectrum[0]) or spectrum[0] <= 0:
+            raise model.ModelError(f"{path} gives no positive spectral density")
+        densities.append(float(spectrum[0] ** 2))
+    return densities
+
+
 def read_bias(folder):
     """Branch currents at the oscillation bias, in mA from vdd."""
     plot = raw.last_plot(os.path.join(folder, "model_bias_op.raw"))
     names = {"core": "xcore", "tail mirror": "xtail", "level loop": "xlevel", "bank": "xbank",
-             "buffer p": "xbufp", "buffer n": "xbufn"}
+             "fine tune": "xtune", "buffer p": "xbufp", "buffer n": "xbufn"}
     branches = {name: -float(np.real(plot[f"i(v.xdut.v{key}_vdd)"][0])) * 1e3
                 for name, key in names.items()}
     total = -float(np.real(plot["i(vdd)"][0])) * 1e3
@@ -291,9 +389,19 @@ def add_noise(result, noise):
     temperature = result["temperature_k"]
     result["noise_factor"] = model.noise_factor(noise, result["line_conductance_s"],
                                                 result["tank_conductance_s"], temperature)
-    result["pn_dbc"] = float(model.leeson(result["freq_ghz"] * 1e9, result["q"],
-                                          result["noise_factor"], result["signal_power_w"],
-                                          temperature))
+    result["pn_leeson_dbc"] = float(model.leeson(result["freq_ghz"] * 1e9, result["q"],
+                                                 result["noise_factor"],
+                                                 result["signal_power_w"], temperature))
+
+
+def add_tune_noise(result, kvco, shares, densities):
+    """FM term of the fine tune's channel nodes, added to the Leeson estimate as power."""
+    result["kvco_mhz_per_v"] = kvco * 1e-6
+    result["tune_shares"] = [float(share) for share in shares]
+    result["tune_sv_segments"] = list(densities)
+    result["tune_sv"] = model.tune_density(shares, densities)
+    result["pn_fm_dbc"] = model.fm_noise(kvco, result["tune_sv"])
+    result["pn_dbc"] = model.power_sum(result["pn_leeson_dbc"], result["pn_fm_dbc"])
 
 
 def main():
@@ -324,10 +432,16 @@ def main():
                  for index, steal in enumerate(STEALS)]
         for deck in decks:
             check_pins(deck, OPEN_PINS)
-        report(f"driving the node at {len(AMPLITUDES)} amplitudes and {len(STEALS)} steals")
+        decks.append(tune_drive_deck(folder, includes[:2], drive_freq))
+        report(f"driving the node at {len(AMPLITUDES)} amplitudes and {len(STEALS)} steals, "
+               f"the fine tune on its own")
         pool.run(decks)
-        drives = {(index, number): read_drive(folder, index, number, drive_freq)
-                  for index in range(len(STEALS)) for number in range(len(AMPLITUDES))}
+        tune = [read_tune_drive(folder, number, drive_freq) for number in range(len(AMPLITUDES))]
+        drives = {}
+        for index in range(len(STEALS)):
+            for number in range(len(AMPLITUDES)):
+                admittance, tail, ratio = read_drive(folder, index, number, drive_freq)
+                drives[index, number] = (admittance + tune[number], tail, ratio)
         result = solve(start_data, loop, drives, drive_freq, temperature)
         report(f"amplitude {result['amplitude_v']:.4f} V, steal {result['steal_ua']:.1f} uA, "
                f"{result['freq_ghz']:.4f} GHz")
@@ -341,8 +455,20 @@ def main():
                  write_deck(folder, "model_bias", includes, [(".param steal", steal)])]
         for deck in decks:
             check_pins(deck, OPEN_PINS)
+
+        # Add K_VCO and the fine tune's channel noise
+        decks += [start_deck(folder, includes, level) for level in TUNE_LEVELS]
+        decks.append(write_deck(folder, "model_tune_noise", includes[:2]))
+        report(f"running the node noise, the bias, the resonance at vtune "
+               f"{' and '.join(f'{level:g} V' for level in TUNE_LEVELS)} and the tune's noise")
         pool.run(decks)
         add_noise(result, read_noise(folder))
+        densities = read_tune_noise(folder)
+        shares = read_tune_share(folder)
+        add_tune_noise(result, read_kvco(folder), shares, densities)
+        report(f"K_VCO {result['kvco_mhz_per_v']:.1f} MHz/V, S_v per segment "
+               f"{', '.join(f'{density:.3g}' for density in densities)} V^2/Hz, shares of K_VCO "
+               f"{', '.join(f'{share:.3f}' for share in shares)}")
         result["branch_ma"] = read_bias(folder)
         bias = raw.last_plot(os.path.join(folder, "model_bias.raw"), "ac")
         bias_node = held_node(bias, "v(node_p)", "v(node_n)")
@@ -367,9 +493,11 @@ def main():
 
     with open(os.path.join(folder, "model.json"), "w") as stream:
         json.dump(result, stream, indent=1)
-    report("phase noise is a Leeson estimate")
+    report("pn_dbc is an estimate, the Leeson estimate and the fine tune's FM term added as power")
+    report("the FM term weights each segment's channel noise by its share of K_VCO")
     for name in ("freq_ghz", "amplitude_v", "tail_ma", "steal_ua", "f_small_ghz", "osc_freq_ghz",
-                 "freq_error_pct", "q", "noise_factor", "pn_dbc"):
+                 "freq_error_pct", "q", "noise_factor", "kvco_mhz_per_v", "tune_sv",
+                 "pn_leeson_dbc", "pn_fm_dbc", "pn_dbc"):
         print(f"{name} = {result[name]:.6g}")
     return 0
 

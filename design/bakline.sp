@@ -1,11 +1,12 @@
 * bakline top level
-.subckt bakline vdd vss iref en band2 band1 band0 line_p line_n outp outn
+.subckt bakline vdd vss iref en band2 band1 band0 vtune line_p line_n outp outn
 
 * blocks
 Xcore vdd vss tail ngate line_p line_n gp gn bakline_core
 Xtail vdd vss iref en tail nbias ngate ctrl bakline_tail
 Xlevel vdd vss nbias en gp gn ctrl bakline_level
 Xbank vdd vss line_p line_n band2 band1 band0 bakline_bank
+Xtune vdd vss line_p line_n vtune en bakline_tune
 Xbufp vdd vss nbias en line_p outp bakline_buffer
 Xbufn vdd vss nbias en line_n outn bakline_buffer
 

@@ -107,6 +107,27 @@ for a MIM of 106.7 fF (``bank_branch`` at tt), so the MOS side, switch source in
 The step is 53.1 fF, half of the MIM. x was not swept again for the new level, because the
 remaining spread of r comes from the supply and not from the corners.
 
+The fine tune then took 287 fF of MIM out of each node and put about 285 fF of mostly MOS
+capacitance in its place, so the node's MIM share fell and the node moved far less with the MIM
+corner than the unit. band_step read 3.04% at ss_cold and ss_hot and band_above 8.09% at ff_cold
+(``signoff sim`` of band). The unit's MOS capacitor was cut to 21.7 um, about the MIM's own size
+with the switch source, and the MIM grew to 9.85 um square to keep the step. The ratio of r
+between ss_hot and ff_cold fell from 1.083 to 1.064 (``bank_compare`` on the merged extraction):
+
+=====================================  =======  =======  =======  =======
+Figure (``bank_compare``, 9.85 um)     tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+tracking unit, band_above (%)          8.210    8.407    8.465    7.827
+tracking unit, band_below (%)          8.634    8.808    8.863    8.304
+tracking unit, band_step (%)           2.789    2.854    2.874    2.658
+tracking unit, r                       0.05282  0.05369  0.05402  0.05078
+node at code 4 (fF)                    1003     1027     1023     991.7
+=====================================  =======  =======  =======  =======
+
+These small-signal figures read lower than the transient ones of ``band`` (band_above 8.09% at
+ff_cold against 7.87% here before the change), which judge the rows. The tables further down were
+taken with the earlier units and were not run again.
+
 The MOS capacitor carries about 75 mV at a held amplitude of 0.40 V differential peak, so it stays
 close to linear at the level's overdrive.
 
@@ -157,10 +178,10 @@ Sizes
 ==================  ================================================  ====================
 Device              Size                                              Count per node
 ==================  ================================================  ====================
-fixed MIM           cap_cmim w=20u l=14.75u (443 fF at tt)            1
-unit MIM            cap_cmim w=8.75u l=8.75u (116 fF at tt)           7
+fixed MIM           cap_cmim w=20u l=5.2u (156 fF at tt)              1
+unit MIM            cap_cmim w=9.85u l=9.85u (146 fF at tt)           7
 unit switch         sg13_lv_nmos w=20u l=0.13u ng=10                  7
-unit MOS capacitor  sg13_lv_nmos w=30.2u l=0.3u ng=7                  7
+unit MOS capacitor  sg13_lv_nmos w=21.7u l=0.3u ng=7                  7
 switch gate         rhigh w=0.5u l=40u (about 110 kohm)               3
 plate pull          rhigh w=0.5u l=15u (about 40 kohm)                3
 inverter            sg13_lv_nmos 0.5u/0.13u, sg13_lv_pmos 1u/0.13u    9 (shared by xp, xn)
@@ -179,7 +200,8 @@ ss_bcs_hot) gave band_above of 7.99% to 8.01% on the extracted bank, and then 8.
 were centred on an extraction in which the kit computed a default junction area for every finger
 that Magic had left at zero, which put about 4% more capacitance behind each MOS capacitor than
 the layout has (design review R45). On the merged extraction, which keeps Magic's areas, the unit
-step fell by about 4% and band_above read 7.94% at ff_cold, so the unit MIM is now 8.75 um square.
+step fell by about 4% and band_above read 7.94% at ff_cold, so the unit MIM became 8.75 um square,
+and 9.85 um with the fine tune in the node (see Tracking).
 ``bank_steps`` on the extracted bank gives a unit step of 53.0 fF and a weight error of 1.91% at
 tt, and 1.77%, 1.76% and 2.08% at ss_cold, ss_hot and ff_cold.
 

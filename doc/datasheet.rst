@@ -6,7 +6,8 @@ runs on sg13_lv devices from one supply of 1.08 V to 1.32 V between -20 C and 85
 of its two outputs with at least -20 dBm into 50 ohm. The tank is a 50 ohm slow-wave line that you
 place outside the macro between line_p and line_n. The macro's node capacitance shortens the line
 to resonance, and a 3-bit band code trims that capacitance so that one code lands within 1.5% of
-5.20 GHz at every corner.
+5.20 GHz at every corner. A fine tune then lets a PLL steer the frequency with the analog input
+vtune.
 
 Block diagram
 -------------
@@ -18,16 +19,19 @@ Block diagram
    line_p --+---------+---------+--------------------------+-- buffer --> outp (50 ohm)
             |     cross-coupled |                          |
    (line)   |     core, P and N |        band bank <-- band2, band1, band0
-            |         pairs     |                          |
+            |         pairs     |        fine tune <-- vtune
    line_n --+---------+---------+--------------------------+-- buffer --> outn (50 ohm)
                       | tail
    iref --> tail mirror <-- ctrl -- amplitude loop (detects the swing on the core's NMOS gates)
-   en   --> tail mirror, amplitude loop, buffer sinks
+   en   --> tail mirror, amplitude loop, buffer sinks, fine tune
 
 The core cancels the line's loss. The tail mirror copies the bench current iref into the core's
 tail, and the amplitude loop steals part of the mirror's feed once the swing exceeds its set point.
 The band bank switches binary-weighted MIM branches off the nodes, so the frequency rises with the
-code. Each buffer is a source follower, ac-coupled to its node and to its 50 ohm load.
+code. The fine tune couples five MOS varactors to each node through MIM capacitors. Their gates are
+tied to vtune and their channels are biased at five different levels, which spreads the tuning
+gain over the window. Their capacitance rises with vtune, so the frequency falls. Each buffer is a
+source follower, ac-coupled to its node and to its 50 ohm load.
 
 Pins
 ----
@@ -39,6 +43,10 @@ vdd, vss               supply     1.08 V to 1.32 V, one supply for every block
 iref                   input      100 uA sunk into the pin from a reference; it keeps flowing while en is low
 en                     input      CMOS; high starts the oscillator, low opens the tail and the buffer sinks
 band2, band1, band0    input      CMOS, static; band code, a set bit removes its branch, so the frequency rises
+vtune                  input      0.2 V to vdd - 0.2 V from the PLL's loop filter. The frequency
+                                  falls as vtune rises. Hold it at the band-selection level of
+                                  0.55 V while you select the band code. The window that the PLL may
+                                  use is 0.3 V to vdd - 0.3 V.
 line_p, line_n         analog     the oscillating nodes, where you attach the line's two ends
 outp, outn             output     ac-coupled, each into 50 ohm to ground
 =====================  =========  ==================================================================
@@ -63,17 +71,19 @@ of its final value within the start-up time in the results. Note that it oversho
 because the amplitude loop is slower than the growth: in the osc runs of the results, the
 differential swing peaks at 1.01 V at tt (4.6 ns) and 0.68 V at ss_hot (7.1 ns) before the loop
 brings it down to 0.49 V and 0.42 V. Allow for that swing in whatever the outputs drive during
-the first 20 ns. To pick the band code, step through the
-codes and keep the one nearest 5.20 GHz. The codes are 2.8% apart.
+the first 20 ns. To pick the band code, hold vtune at its band-selection level, step through the
+codes and keep the one nearest 5.20 GHz. The codes are 2.8% apart. Then hand vtune to the PLL.
 
 Results
 -------
 
 .. include:: datasheet_results.rst
 
-The phase noise is a Leeson estimate of the model (``doc/model.rst``), not a transistor noise
-simulation. The model's frequency is compared with a transistor transient at the same corner, and
-that difference is the row model_agreement.
+The phase noise is an estimate of the model, not a transistor noise simulation. It adds two terms
+as powers: the Leeson estimate of the tank and core, and the FM term that the fine tune's bias
+noise produces through K_VCO (see Phase noise in the bakline model). The model's frequency is
+compared with a transistor transient at the same corner, and that difference is the row
+model_agreement.
 
 Supply current by branch
 ------------------------
@@ -83,6 +93,35 @@ Supply current by branch
 The buffers take most of the current, because each follower sinks 2 mA to drive 50 ohm. The core
 carries the tail current that the amplitude loop leaves, and the loop, the tail mirror and the bank
 add about 0.8 mA of bias.
+
+Fine tune
+---------
+
+The tune bench of the same sign-off run measures the fine tune in two ways. A transistor transient
+at code 4 steps vtune from the band-selection level to both window edges and holds each level long
+enough for the frequency to settle. These plateaus give the rows tune_up and tune_down. Small-signal
+runs of the macro with the line sweep every code over nine vtune levels, and the model finds the
+resonance at each point. The curves are scaled so that code 4 meets the transient at the
+band-selection level, and the rows kvco_ratio and tune_lock come from them. In every run the core,
+tail mirror and bank are extracted and the fine tune is schematic.
+
+.. include:: datasheet_tune.rst
+
+The lock vtune is where the code picked at the band-selection level reaches 5.20 GHz. Note that
+the PLL's loop gain changes with K_VCO across the window, so design the loop for the spread in the
+table.
+
+.. figure:: datasheet_tune.png
+
+   Frequency against vtune for every band code at tt and at the corners with the lowest and the
+   highest frequency at code 4 (small-signal curves of the macro with the fine tune schematic,
+   scaled onto the transistor transient). The circles mark the transient's plateaus at code 4 and
+   the dotted lines the window edges.
+
+.. figure:: datasheet_kvco.png
+
+   K_VCO of the picked code against vtune at every corner, from neighbouring levels of its
+   small-signal curve. The dotted lines mark each corner's window edges in its colour.
 
 Curves
 ------
@@ -105,7 +144,8 @@ Every curve below comes from the same sign-off run as the results table and is d
 
 .. figure:: datasheet_phase_noise.png
 
-   Phase noise against offset at every corner, Leeson estimate of the model.
+   Phase noise against offset at every corner, estimates of the model. The curves are the Leeson
+   estimate. At 1 MHz the crosses mark the fine tune's FM term and the diamonds the total.
 
 .. figure:: datasheet_step.png
 

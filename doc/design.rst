@@ -28,13 +28,16 @@ amplitude loop     bakline_level        degenerated detector pair on gp and gn a
                                         the reference and mirrored 48 times as a steal from ctrl,
                                         500 fF with a 2 kohm zero on the error node, steal bound from
                                         a low-V_GS diode
-band bank          bakline_bank         443 fF fixed MIM and branches of 1, 2 and 4 tracking units on
+band bank          bakline_bank         156 fF fixed MIM and branches of 1, 2 and 4 tracking units on
                                         each node, each a 109 fF MIM, a switch and a MOS capacitor,
                                         and the bank's own level reference (see ``doc/bank.rst``)
+fine tune          bakline_tune         five MIM-coupled NMOS varactors on each node, gates on vtune,
+                                        channels biased from a PTAT ladder through replica-biased
+                                        pseudo-resistors, a channel reset after en rises
 buffer (two)       bakline_buffer       96 fF input MIM, 20 kohm rppd gate bias to vdd, 40 um NMOS
                                         follower, 2 mA sink (L = 1 um) on nbias behind its enable
                                         switch, 1.9 pF output MIM
-top level          bakline              the six blocks and estimated wire loads (20 fF on each tank
+top level          bakline              the seven blocks and estimated wire loads (20 fF on each tank
                                         node, 3 fF on gp and gn, 30 fF on tail, nbias, ngate and
                                         ctrl, 50 fF on each output)
 line (testbench)   line_q5, line_q1p84  24-section RLGC ladders from ``design/line.py``, 4.428 mm
@@ -54,6 +57,8 @@ vdd, vss             supply     1.08 V to 1.32 V
 iref                 input      100 uA sunk into the pin from the bench, flowing while en is low
 en                   input      CMOS level, high closes the tail and sink switches
 band2, band1, band0  input      static band code, a set bit removes its capacitance
+vtune                input      fine tune, 0.2 V to vdd - 0.2 V from a PLL's loop filter; frequency
+                                falls as vtune rises; 0.55 V while the band code is selected
 line_p, line_n       analog     the oscillating nodes, where the off-core line attaches
 outp, outn           output     ac-coupled, each into 50 ohm
 ===================  =========  ==================================================================
@@ -117,14 +122,60 @@ settled too slowly at ss or rang at ff_cold (``doc/failures.rst``). The held amp
 rises with the steal that each corner and code needs, from about 0.42 V at ss_hot to 0.55 V at
 ff_cold at code 4, and it spreads by more than the ±10% of the budget over codes 0 to 7.
 
+Fine tune
+---------
+
+Band selection holds vtune at 0.55 V and picks the code nearest 5.20 GHz. A PLL then pulls the
+frequency onto its target with vtune, inside 0.3 V to vdd - 0.3 V, which keeps its charge pump out
+of its rails. From 0.55 V the tune must reach 2.1% each way, the band error of up to 1.5% and the
+drift after calibration. The frequency falls as vtune rises.
+
+Each node carries five segments. A segment is a 305 fF MIM from the node to a channel node and an
+sg13_lv_nmos varactor (30 um by 0.3 um in 5 um fingers) with its source and drain on the channel
+node and its gate on vtune. Each channel node sits at its own level of a ladder (0 V and four
+steps of 0.135 V at 27 C), so the five C-V steps are staggered by about 0.15 V of vtune and add up
+to a nearly straight curve. A gate on vtune with the channel at a low level avoids the body effect
+that puts an NMOS with its source and drain on vtune out of reach of the supply.
+
+The ladder carries a PTAT current from a weak-inversion beta multiplier. Its levels are resistor
+ratios times kT/q, so they rise with temperature and cancel most of the varactors' falling
+threshold. The reference's devices are 4 um and 8 um long, and its start-up device turns off once
+the reference runs, so the ladder moves by about 7% over the supply range. The process spread of
+the threshold is not cancelled, because no reference of the macro is independent of it.
+
+A channel node is held by an antiparallel pair of 0.15 um by 1 um devices. A replica of 333 such
+fingers at about 4 nA sets the gate of one device a weak-inversion V_GS above the level, and the
+gate of the other follows the channel node through a 15 fF MIM, so the pair's I-V is nearly odd.
+The pair is gigaohms at zero bias, which keeps its noise out of the oscillator, and its current
+rises exponentially with the offset, so it absorbs the gate leakage of the varactors (up to about
+2 nA at the top of the window) with an offset of its logarithm. A 500 fF MIM holds each gate level
+against its replica's noise, and a 1 pF MIM holds vtune against the varactors' even-mode current.
+
+When en rises, the tank's common mode falls by about 0.14 V, and the MIMs carry that step onto the
+channel nodes. A switch on each channel node holds it at its level while en is low and for about
+19 ns after en rises (200 kohm and 100 fF, then three inverters). A 6 kohm rppd behind each switch
+keeps the RF across the switch small, so the switch does not rectify it. The ladder runs at about
+120 uA through 1.25 kohm steps, so the charge that the switches pass into it at enable settles
+within a few nanoseconds.
+
+The rows of the fine tune are in ``signoff/bakline.toml``. The bench ``tune`` steps vtune at code 4
+in one transient (0.55 V until 30 ns, 0.3 V until 44 ns, vdd - 0.3 V until 58 ns, 1 ns edges through
+1 kohm) and takes the frequency on the last 5 ns of each plateau once its envelope is flat. It also
+runs the macro's small-signal resonance with the line at the eight codes and nine vtune levels,
+scales those curves onto the transistors' frequency at code 4 and 0.55 V, and gives the picked
+code, K_VCO, kvco_ratio and the lock vtune. ``tune_swing`` holds the tune alone and gives its
+swing per node over the window, and the planted fault ``tune_ladder_to_vdd`` is aimed at it.
+
+TUNE_RESULTS
+
 Design benches
 --------------
 
-These benches carry no row. ``make design-benches`` runs them. The figures below come from that
-target's ``signoff sim`` runs at the four corners, with the merged extraction of the core, tail
-mirror and bank, the unit MIM at 8.75 um and the loop's error stage at 1.3 times and 48 times. The
-level loop and the buffers are schematic. The schematic columns of earlier versions of this page
-were not run again.
+These benches carry no row. ``make design-benches`` runs them. The figures below come from
+``signoff sim`` runs of each bench at the four corners, with the merged extraction of the core, tail
+mirror and bank (unit MIM 9.85 um, MOS capacitor 21.7 um), the fine tune at vtune 0.55 V and the
+loop's error stage at 1.3 times and 48 times. The level loop, the fine tune and the buffers are
+schematic.
 
 Loop gain of the whole macro (``core_ac``, one .ac point at 5.2 GHz at code 4, and code 0 at its own
 resonance):
@@ -132,18 +183,19 @@ resonance):
 ===============================  =======  =======  =======  =======
 Figure                           tt       ss_cold  ss_hot   ff_cold
 ===============================  =======  =======  =======  =======
-node capacitance, code 4, fF     1004.6   1065.4   1063.2   946.0
+node capacitance, code 4, fF     1001.3   1025.3   1021.1   989.8
 core's own capacitance, fF       246.0    250.7    248.1    244.9
-core's share of the node         24.5%    23.5%    23.3%    25.9%
+core's share of the node         24.6%    24.5%    24.3%    24.7%
 loop gain, code 4                2.44     2.12     1.83     2.82
-loop gain, code 0                1.99     1.63     1.39     2.45
-code 0 resonance, GHz            4.735    4.605    4.608    4.874
+loop gain, code 0                2.00     1.69     1.45     2.37
+code 0 resonance, GHz            4.748    4.687    4.693    4.791
 ===============================  =======  =======  =======  =======
 
 These are small-signal figures at the DC operating point, where the loop steals nothing, so the
-tail carries its full 4.0 mA and sits in triode (0.10 V at ss). The code-0 loop gain at ss_hot,
-1.394, is just under the 1.4 of design review R17 (``signoff/pending``). With the unit MIM at
-8.46 um it read 1.421, and the larger unit that recentred the band took that back.
+tail carries its full 4.0 mA and sits in triode (0.10 V at ss). The node includes the fine tune on
+the default card. The code-0 loop gain at ss_hot is 1.445, above the 1.4 of design review R17,
+because the recentred unit carries less of the MOS capacitor's loss (1.394 with the 8.75 um unit and
+no tune). On the RF card the tune would add about 1 mS per node (``signoff/pending``).
 
 Tail headroom, currents and voltage limit in oscillation (``headroom``, last 10 ns of 40 ns runs).
 V_DS,sat is PSP's saturation voltage of a copy of the tail device biased at the run's average gate
@@ -152,29 +204,30 @@ and drain voltages. The voltage limit is 2 (V_CM - V_tail).
 ================================  =======  =======  =======  =======
 Figure                            tt       ss_cold  ss_hot   ff_cold
 ================================  =======  =======  =======  =======
-tail current, mA                  1.49     1.58     1.84     1.34
-core supply current, mA           1.55     1.63     1.88     1.42
-tail V_DS, V                      0.285    0.177    0.173    0.358
-tail V_DS,sat, V                  0.138    0.120    0.153    0.125
-tail V_DS - V_DS,sat, V           0.147    0.057    0.020    0.234
+tail current, mA                  1.48     1.53     1.77     1.38
+core supply current, mA           1.55     1.58     1.81     1.47
+tail V_DS, V                      0.285    0.181    0.178    0.354
+tail V_DS,sat, V                  0.138    0.119    0.152    0.125
+tail V_DS - V_DS,sat, V           0.147    0.062    0.026    0.229
 ngate, V                          0.908    0.910    0.882    0.921
 vdd - ngate, V                    0.292    0.170    0.198    0.399
-sink current, each, mA            1.86     1.64     1.48     1.99
-peak load current, mA             1.27     1.08     0.96     1.37
-sink over peak load               1.47     1.51     1.53     1.44
-amplitude, code 0, V              0.442    0.370    0.353    0.477
-amplitude, code 4, V              0.492    0.423    0.424    0.517
-amplitude, code 7, V              0.541    0.478    0.494    0.556
-amplitude over voltage limit, 0   0.62     0.77     0.70     0.50
-amplitude over voltage limit, 4   0.67     0.83     0.78     0.54
-amplitude over voltage limit, 7   0.72     0.88     0.85     0.57
+sink current, each, mA            1.86     1.63     1.47     1.98
+peak load current, mA             1.29     1.12     1.00     1.37
+sink over peak load               1.44     1.46     1.48     1.44
+amplitude, code 0, V              0.443    0.378    0.364    0.470
+amplitude, code 4, V              0.492    0.431    0.435    0.508
+amplitude, code 7, V              0.540    0.487    0.507    0.546
+amplitude over voltage limit, 0   0.62     0.78     0.71     0.50
+amplitude over voltage limit, 4   0.67     0.84     0.79     0.53
+amplitude over voltage limit, 7   0.72     0.89     0.86     0.57
 ================================  =======  =======  =======  =======
 
-The amplitude at code 4 is 0.464 V on average over the four corners, and the corners lie from
--8.8% (ss_cold) to +11.4% (ff_cold) of that mean, against the ±10% of the budget. Over codes 0 to 7
-it spans 0.353 V to 0.556 V. The tail keeps 20 mV above V_DS,sat at ss_hot against the 50 mV of the
+The amplitude at code 4 is 0.467 V on average over the four corners, and the corners lie from
+-7.6% (ss_cold) to +8.9% (ff_cold) of that mean, against the ±10% of the budget. Over codes 0 to 7
+it spans 0.364 V to 0.546 V. The tail keeps 26 mV above V_DS,sat at ss_hot against the 50 mV of the
 plan, and ngate stays 0.17 V below vdd at ss_cold, the least the plan allows (``signoff/pending``).
-The enable toggle bench (``tb/enable.sp``) starts in 4.96 ns at ss_hot and, after en has been low
+The enable toggle bench (``tb/enable.sp``, run before the fine tune and not run again) starts in
+4.96 ns at ss_hot and, after en has been low
 for 8 ns, in 5.04 ns (4.06 ns and 4.04 ns at ss_cold).
 
 The band bank's own figures are in ``doc/bank.rst``.

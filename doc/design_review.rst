@@ -386,8 +386,8 @@ Review of the plan for the fine tune and the run time
 The plan's sections on the fine tune, the drawn macro and the run time were reviewed against the
 specification, the limits and the circuit as built, by hand calculation and short .ac runs of single
 sg13_lv devices at the corners. No oscillator transient, vtune step, segment mismatch or macro
-route was run. The fine tune is not built yet, so R36, R37, R38 and R40 are open and listed in
-``signoff/pending`` under the fine tune.
+route was run. The fine tune has since been built, and the last column gives what the runs of the
+built circuit showed.
 
 .. list-table::
    :header-rows: 1
@@ -407,8 +407,10 @@ route was run. The fine tune is not built yet, so R36, R37, R38 and R40 are open
      - The varactor's gate goes on vtune, its channel side is coupled to the node through MIM and
        biased from a vss-referenced ladder that follows a threshold replica (or a PMOS sits in its
        own well on vtune). Frequency falls as vtune rises.
-     - A one-segment C-V bench at the four corners and both supply ends, then the tune bench. Not
-       built yet.
+     - ``tune_cv`` (one segment at each ladder level, both cards) puts the middle of the
+       transitions at 0.35 V to 0.93 V at tt, 0.42 V to 0.99 V at ss_cold and 0.33 V to 0.91 V at
+       ff_cold with the levels of 27 C. The tune bench meets tune_up, tune_down, kvco_ratio and
+       tune_lock at tt and ss_cold (``signoff sim``) and in ``.ci/run``.
    * - R37
      - The tune leaves 100 fF to 125 fF in the node at 0.55 V in place of fixed MIM, and it moves
        with about a quarter of the MIM corner, so r spreads by about 0.9% more between the passive
@@ -417,8 +419,13 @@ route was run. The fine tune is not built yet, so R36, R37, R38 and R40 are open
      - high
      - Recentre the unit's x and the fixed MIM with the tune in the node at 0.55 V over the 16
        crossings, and count the tune's 10 fF allowance inside the spread of r of 1.08.
-     - ``bank_compare`` with the tune at the 16 crossings, and band at the bcs crossings and
-       ff_cold. Not built yet.
+     - With the tune in, band_step read 3.04% at ss_cold and ss_hot and band_above 8.09% at
+       ff_cold, because the node's MIM share fell. The unit's MOS capacitor was cut to about its
+       MIM (21.7 um) and the MIM grew to 9.85 um, which brought the ratio of r between ss_hot and
+       ff_cold from 1.083 to 1.064 (``bank_compare`` on the merged extraction). The tune's own
+       capacitance at 0.55 V spreads by 25 fF over the corners and 62 fF over the 16 crossings
+       (``tune_swing``), against the 10 fF allowed, so that part stays open
+       (``signoff/pending``).
    * - R38
      - The range was sized on a lumped tank. On the line, d ln f / d ln C is 0.456, so 4.5% needs
        10.1% of the node, and 2.1% each way from 0.55 V inside 0.3 V to vdd - 0.3 V is only 0.48
@@ -426,7 +433,9 @@ route was run. The fine tune is not built yet, so R36, R37, R38 and R40 are open
      - medium
      - Rows tune_up and tune_down of at least 2.1% each way from 0.55 V inside the window, about
        6% and 140 fF per node in all at ss, K_VCO near 475 MHz/V.
-     - The tune bench's stepped transient at code 4 at every corner. Not built yet.
+     - Five segments of 305 fF MIM and 30 um varactors swing 117 fF to 206 fF per node over the
+       window. The tune bench at code 4 gives tune_up 3.13% and tune_down 4.54% at tt, 3.75% and
+       3.28% at ss_cold (``signoff sim``), and every corner in ``.ci/run``.
    * - R39
      - 90 macro transients of 3.7 minutes fill 8 cores for 41 minutes, and the locked rows alone
        need about 2,180 ns of macro transients.
@@ -441,8 +450,9 @@ route was run. The fine tune is not built yet, so R36, R37, R38 and R40 are open
      - medium
      - Judge the tune's loss and its capacitance at 0.55 V on the RF card as well, choose the
        finger width for both budgets, and include the tune in ``core_ac`` at code 0.
-     - A tune .ac over vtune at ss_hot on both cards, and ``core_ac`` at code 0 with the tune. Not
-       built yet.
+     - ``tune_card`` gives 43 uS to 57 uS per node on the default card and 1.38 mS to 1.69 mS at
+       the top of the window on the RF card, with 5 um fingers, against 0.36 mS. The RF card's loss
+       stays open (``signoff/pending``). ``core_ac`` includes the tune.
 
 Review of the signed-off circuit
 --------------------------------
@@ -502,3 +512,89 @@ configurations, the pending list, the datasheet and the README's first command.
      - osc at tt and ss_hot on the merged netlist and on Magic's netlist with its zero areas made
        explicit agree within 0.0001% and 0.0001 dB (``doc/design.rst``, Extraction and run time).
        The band rows are met on the merged netlist in ``.ci/run``.
+
+Review of the fine tune's design
+--------------------------------
+
+The tune's design was reviewed before it was built into the node, against the specification, the
+plan's Fine tune section and a first draft of the block (seven segments of 80 fF MIM and 15 um
+varactors, pseudo-resistors saturating at about 25 pA). The review ran short ngspice decks of the
+tune alone at the four corners and at both supply ends: ladder and gate leakage, C-V sweeps per
+node on both cards, one segment's bias element, a forced sine on a channel node, ``.noise`` at
+1 MHz, vtune feedthrough and the reference's start-up on a 10 us ramp. It ran no oscillator
+transient, vtune step, crossing, mismatch sample or layout. The fixes in the table were then run
+on the built circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - T1
+     - A varactor leaks 5.6 pA (ss_cold) to 101 pA (ff_cold) at 0.55 V of gate-channel voltage and
+       up to 2.4 nA at 1.02 V, above the 1 pA to 32 pA at which the planned element saturates, so
+       the channels of the upper segments climb into their transitions and tune_down falls from
+       2.43% to 1.80% at tt.
+     - high
+     - An antiparallel pair whose current rises exponentially both ways, so the leakage costs an
+       offset of its logarithm.
+     - ``tune_card`` converges at every level on the default card at the four corners, and the
+       tune bench meets tune_down (3.28% at least at tt and ss_cold).
+   * - T2
+     - The replica of 5 um fingers tracks the 0.15 um pseudo-resistor at a ratio of 140 to 3,900
+       over the corners instead of 300.
+     - medium
+     - The replica is 333 fingers of 0.15 um.
+     - ``tb/model_tune_noise.sp`` and the FM term of the model at the four corners.
+   * - T3
+     - The ladder rises 0.29 V/V with the supply, partly from a start-up trickle that carries 20% to
+       30% of the reference, which gives 36 MHz/V to 47 MHz/V of pushing against 15 MHz/V.
+     - high
+     - A start-up that turns off once the reference runs, and 4 um and 8 um devices in the
+       reference. The ladder still moves 7% over the supply range.
+     - ``push``: 89.5 MHz/V at tt and 144.4 MHz/V at ss_cold against 76.6 and 108.8 without the
+       tune, so 35.6 MHz/V comes from the tune (``signoff/pending``); cascodes in the reference are
+       the next step.
+   * - T4
+     - The planned segments swing 34 fF to 38 fF from 0.55 V to 0.3 V against 46 fF, so tune_up is
+       1.36% to 1.80%, and kvco_ratio is 3.9 at ss_cold.
+     - high
+     - Five segments of 305 fF MIM and 30 um varactors at 0.135 V ladder steps.
+     - tune bench: tune_up 3.13% and 3.75%, kvco_ratio 1.38 and 2.00 at tt and ss_cold.
+   * - T5
+     - On the RF card the planned tune costs 278 uS to 331 uS per node at 0.55 V and up to 494 uS
+       at vdd - 0.2 V, against 0.36 mS.
+     - medium
+     - None found within the range that T4 needs: 5 um fingers give the best Q of 1, 5 and 10 um,
+       and 0.2 um length trades Q for C-V ratio.
+     - ``tune_card``: 1.38 mS to 1.69 mS at the top of the window with the built segments
+       (``signoff/pending``).
+   * - T6
+     - The pair's bulk is on vss, so its I-V is not odd, and a 0.15 V swing on the channel moves it
+       by about +28 mV (tt) to +47 mV (ss_cold) over 0.5 ms to 7 ms.
+     - medium
+     - XB's gate follows the channel through a 15 fF MIM. The body effect remains.
+     - Not run on the built circuit, because no transient reaches milliseconds
+       (``signoff/pending``).
+   * - T7
+     - vtune couples onto the channel nodes through the varactors, so above about 1 kHz the tune
+       gives 0.6 to 0.7 of its static K_VCO.
+     - medium
+     - The transient tune bench measures the fast response, and the datasheet states K_VCO from the
+       static curves.
+     - Open (``signoff/pending``).
+   * - T8
+     - The operating point of the planned element converged at 10 of 24 vtune levels at ss_cold.
+     - low
+     - The antiparallel pair and the stiff ladder.
+     - ``tune_card`` at the four corners converges on the default card.
+
+Building the tune found more than the review did. The tank's common mode falls by about 0.14 V when
+en rises and the MIMs carry that step onto the channel nodes, which put osc 1.6% below the model.
+The channels are now held at their levels until about 19 ns after en, the ladder runs at about
+120 uA, and the model drives the tune on its own (``doc/failures.rst``). The tune also added 65%
+to the time of every macro transient, which five segments instead of seven reduced.

@@ -357,3 +357,66 @@ the 500 fF on the error node makes the loop's pole slow. The other codes and cor
 band runs are now 40 ns long, and code 0 at ss_hot then settles (``signoff sim`` of band at ss_hot,
 every row met). The plan's aim that the loop settles within 30 ns at every code is listed in
 ``signoff/pending``.
+
+Fine tune: channel nodes that follow vtune
+------------------------------------------
+
+The first bias of the varactors' channel nodes was a pair of diode-connected off devices (0.15 um
+by 4 um) from each ladder level, which gives gigaohms and so little FM noise. The thin-oxide
+varactors leak from vtune into their channel nodes, 1 pA at 0.3 V of gate-channel voltage and
+0.76 nA at 1.0 V for one 4.5 um2 varactor at tt. The off pair carries less than that at ss_cold, so
+the channel nodes followed vtune and the tune's capacitance moved only from 128 fF to 131 fF per
+node over vtune 0.2 V to 1.1 V (scratch .op and .ac runs of the tune alone). A linear resistor small
+enough to hold the nodes against the leakage would have given about -96 dBc/Hz of FM noise.
+
+A series pair of replica-biased devices, each saturating at a set current, then made the middle
+node between them nearly floating, and the operating point failed at several levels of a sweep at
+ss_cold. The bias is now an antiparallel pair (XA and XB), whose current rises exponentially in
+both directions and absorbs the leakage with an offset that grows only with its logarithm. A
+replica of 333 narrow fingers, one per ladder level, sets the gate of XA one weak-inversion V_GS
+above the level, and XB's gate follows the channel node through a 15 fF MIM.
+
+Fine tune: FM noise of its own bias network
+-------------------------------------------
+
+With the antiparallel pair in place the FM term of the model was -103 dBc/Hz at tt, and the total
+phase noise -101.7 dBc/Hz against -107.5 dBc/Hz without it (model bench at tt). The pair was not
+the cause: the replica's gate node sits at about 6 Mohm, and its noise and that of the 200 kohm
+that holds XB's gate reached the channel through XB's 40 fF coupling MIM (per-device breakdown of
+``.noise`` at one channel node). Each gate level now has a 500 fF MIM to its ladder level, the
+coupling MIM is 15 fF and the holding resistor 100 kohm. The FM term is -122.6 dBc/Hz at tt with
+each segment's noise weighted by its share of K_VCO (model bench, tt).
+
+Fine tune: the common-mode step at enable
+-----------------------------------------
+
+With the tune in the node, osc at tt ran 1.6% below the frequency of the model, which had agreed
+within 0.07% before. The tank's common mode falls from 0.79 V with en low to 0.655 V in
+oscillation (tt), and the MIMs carried that step onto the channel nodes, which sat 0.18 V below
+their levels 2 ns after en and would take microseconds to recover through their gigaohm bias.
+The model's drive runs saw a step of their own, from the operating point to the driven common
+mode.
+
+Three changes mend it. A switch on every channel node holds it at its level while en is low and
+for about 19 ns after en rises, so the tune gained the pin en. The ladder carries about 120 uA
+through 1.25 kohm steps, because at 12 uA the charge that the switches passed into it pulled its top
+level down by 0.2 V for more than 40 ns. A 6 kohm rppd sits behind each switch, because a switch
+on the channel node rectified the RF swing and left the channels 18 mV to 44 mV above their levels.
+In the model, the fine tune is driven on its own (``tb/model_tune_drive.sp``), its channel nodes at
+their levels, and its admittance is added to that of the rest of the node. model_agreement is
+0.056% at tt and 0.10% at ff_cold (model bench).
+
+Fine tune: ripple on vtune
+--------------------------
+
+The first tune bench stopped because vtune moved by ±15 mV around its level: the varactor gates
+carry an even-mode current at 2 f0 into the pin's 1 kohm. A 1 pF MIM on vtune inside the tune holds
+the gates, and the bench checks the mean of vtune on each plateau.
+
+Fine tune: run time
+-------------------
+
+The first tune had seven segments a node at 0.11 V steps. osc at tt took 113 s against 68 s with
+the tune replaced by a fixed capacitor (two runs side by side on the same machine), which would
+have taken the CI run well over its 20 minutes. Five segments at 0.135 V steps give a curve that
+is still smooth (kvco_ratio 1.38 at tt) with 30% fewer devices.

@@ -89,6 +89,23 @@ on each node gives an odd-mode noise current of ``2 k T G``. The .noise run uses
 because KLU breaks .noise. The kit's rppd resistors make thermal noise in .noise (9.04 nV/rtHz for
 a 4.96 kohm rppd against 9.07 nV/rtHz from 4kTR, ``tests/test_model.py``).
 
+The fine tune adds frequency noise from its own bias network. Noise on a segment's channel node
+moves that segment's capacitance as vtune would, so it becomes frequency noise:
+
+.. math::
+
+   \mathcal{L}_{fm}(\Delta f) = 10 \log_{10}\left[\frac{K_{VCO}^2 S_v}{2 \Delta f^2}\right],
+   \qquad S_v = \sum_i \frac{s_i^2}{2} S_i
+
+``K_VCO`` is the slope of the small-signal resonance between vtune 0.50 V and 0.60 V. ``S_i`` is the
+noise density at segment i's channel node at 1 MHz, from a .noise run of the tune alone with its
+tank nodes held and vtune ideal (the PLL's own noise on vtune is not the tune's). ``s_i`` is the
+segment's share of the tune's capacitance step around 0.55 V, from the channel voltages of two
+driven copies of the tune. Each node's segments move the frequency half as much as vtune does and
+their noise is independent of the other node's, which gives the factor of one half. The reported
+``pn_dbc`` is the Leeson estimate and this term added as powers, and ``pn_leeson_dbc`` and
+``pn_fm_dbc`` give the two parts.
+
 The estimate leaves out the cyclostationary switching of the core, which makes the real noise
 factor differ from the one at the DC bias, and flicker noise upconversion, which dominates close to
 the carrier. Treat it as a budget figure, not a measurement.
@@ -96,23 +113,27 @@ the carrier. Treat it as a budget figure, not a measurement.
 Runs
 ----
 
-At each corner the bench runs, three ngspice processes at a time:
+At each corner the bench runs, three ngspice processes at a time (model_start also at vtune 0.50 V
+and 0.60 V for K_VCO):
 
-==================  ==================================================================
-Deck                What it gives
-==================  ==================================================================
-tb/osc.sp           the transistor transient at code 4, for freq_error_pct
-tb/model_start.sp   the line's two-port, the node at the start-up bias, the passive node
-tb/model_loop.sp    the detector's output and the steal against the gate voltage
-tb/model_drive.sp   one deck for each steal, eight driven transients each
-tb/model_noise.sp   odd-mode noise current at the solved steal and frequency
-tb/model_bias.sp    branch currents and the node's small-signal resonance at that steal
-==================  ==================================================================
+======================  ====================================================================
+Deck                    What it gives
+======================  ====================================================================
+tb/osc.sp               the transistor transient at code 4, for freq_error_pct
+tb/model_start.sp       the line's two-port, the node at the start-up bias, the passive node
+tb/model_loop.sp        the detector's output and the steal against the gate voltage
+tb/model_drive.sp       one deck for each steal, eight driven transients each, tune left out
+tb/model_tune_drive.sp  the fine tune alone under the same eight drives
+tb/model_tune_noise.sp  noise at the tune's channel nodes, each segment's share of K_VCO
+tb/model_noise.sp       odd-mode noise current at the solved steal and frequency
+tb/model_bias.sp        branch currents and the node's small-signal resonance at that steal
+======================  ====================================================================
 
 The bench copies of the top level are written by ``bakline/topology.py`` from ``design/bakline.sp``
 into the run folder, so they cannot drift from the product netlist. It prints freq_ghz,
 amplitude_v (per node, peak), tail_ma, steal_ua, f_small_ghz (small-signal resonance at the
-oscillation bias), osc_freq_ghz, freq_error_pct, q, noise_factor and pn_dbc, and writes them to
+oscillation bias), osc_freq_ghz, freq_error_pct, q, noise_factor, kvco_mhz_per_v, tune_sv,
+pn_leeson_dbc, pn_fm_dbc and pn_dbc, and writes them to
 ``model.json`` in the run folder. ``make model`` runs it at tt (``CORNER=ss_hot`` for another
 corner). Any ngspice error, a missing or garbled raw file, or a solve that does not converge makes
 it exit non-zero without a figure.

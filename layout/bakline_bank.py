@@ -63,9 +63,9 @@ def boxes(cell, name):
 
 
 # Unit array, drawn for the xp half at negative x and mirrored for xn
-PITCH = 11.4
+PITCH = 11.7
 BRANCH = [2, 2, 1, 0, 1, 2, 2]
-MIM = 8.75
+MIM = 9.85
 MIM_X = -33.88
 SWITCH_X = -21.8
 SWITCH_SHIFT = 1.0
@@ -73,12 +73,16 @@ FINGERS = 10
 FINGER = 2.0
 MOSCAP_X = -9.26
 MOSCAP_RISE = 2.0
+MOSCAP_W = 21.7
+MOSCAP_NG = 7
+MOSCAP_TOP = MOSCAP_W / MOSCAP_NG
 TRACK = {"plate0": -20.5, "switch0": -19.1, "plate1": -17.7, "switch1": -16.3,
          "plate2": -14.9, "switch2": -13.5, "mos1": -12.3, "mos2": -11.1}
 GATE_TRACKS = {2: [0.0], 1: [-0.8, 0.8], 0: [-1.6, 1.6]}
 SPINE_X = MOSCAP_X + 6.01
 HEAD_Y = -2.33
-FIXED_Y = 7 * PITCH
+FIXED_Y = 7 * PITCH + 1.0
+FIXED_L = 5.2
 PLATE_STACKS = (1, 5, 9)
 
 
@@ -138,12 +142,12 @@ def moscap(row, trans):
     """MOS capacitor in its own ring of substrate ties, gate bus up, drain and source joined below."""
     base = row * PITCH + MOSCAP_RISE
     local = trans * db.DTrans(MOSCAP_X, base)
-    place("nmos", {"w": "30.2u", "l": "0.3u", "ng": "7"}, local)
-    shape("GatPoly", 0.34, 4.49, 4.72, 4.79, local)
-    for k in range(7):
+    place("nmos", {"w": f"{MOSCAP_W}u", "l": "0.3u", "ng": str(MOSCAP_NG)}, local)
+    shape("GatPoly", 0.34, MOSCAP_TOP + 0.17, 4.72, MOSCAP_TOP + 0.49, local)
+    for k in range(MOSCAP_NG):
         centre = 0.49 + 0.68 * k
-        shape("Cont", centre - 0.08, 4.56, centre + 0.08, 4.72, local)
-    shape("Metal1", 0.34, 4.51, 4.72, 4.77, local)
+        shape("Cont", centre - 0.08, MOSCAP_TOP + 0.26, centre + 0.08, MOSCAP_TOP + 0.42, local)
+    shape("Metal1", 0.34, MOSCAP_TOP + 0.21, 4.72, MOSCAP_TOP + 0.47, local)
     for k in range(8):
         shape("Metal1", 0.07 + 0.68 * k, -0.8, 0.23 + 0.68 * k, 0.0, local)
     shape("Metal1", 0.07, -0.8, 4.99, -0.5, local)
@@ -159,7 +163,7 @@ def moscap(row, trans):
 
     # Gate out to the centre, joined across to the other half
     branch = BRANCH[row]
-    gate_y = base + 4.64
+    gate_y = base + MOSCAP_TOP + 0.34
     via(1, 2, MOSCAP_X + 4.5, gate_y, trans)
     shape("Metal2", MOSCAP_X + 4.4, gate_y - 0.15, 0.0, gate_y + 0.15, trans)
     for x in GATE_TRACKS[branch]:
@@ -200,7 +204,7 @@ def half(trans, node):
     # Tank node over the unit MIM top plates up to the fixed MIM
     centre = MIM_X + MIM / 2
     shape("TopMetal1", centre - 1.0, 0.41, centre + 1.0, FIXED_Y + 1.0, trans)
-    place("cmim", {"w": "20u", "l": "14.75u"}, trans * db.DTrans(MIM_X, FIXED_Y))
+    place("cmim", {"w": "20u", "l": f"{FIXED_L}u"}, trans * db.DTrans(MIM_X, FIXED_Y))
 
     # Fixed MIM bottom plate over to the tie spine
     shape("Metal5", MIM_X + 20.0, FIXED_Y - 0.6, SPINE_X + 0.4, FIXED_Y + 0.2, trans)
@@ -208,7 +212,7 @@ def half(trans, node):
 
     # Centre gate tracks
     for branch, xs in GATE_TRACKS.items():
-        highest = rows_of(branch)[-1] * PITCH + MOSCAP_RISE + 4.64
+        highest = rows_of(branch)[-1] * PITCH + MOSCAP_RISE + MOSCAP_TOP + 0.34
         for x in xs:
             if x <= 0:
                 shape("Metal4", x - 0.1, CHANNEL_TOP - 0.5, x + 0.1, highest + 0.15, trans)
@@ -310,7 +314,7 @@ for trans in (db.DTrans(), MIRROR):
 # Tank ports on the top plates of the fixed MIMs
 for name, side in (("xp", -1), ("xn", 1)):
     centre = side * (-MIM_X - 10.0)
-    port("TopMetal1", name, centre - 1.0, FIXED_Y + 7.0, centre + 1.0, FIXED_Y + 8.0)
+    port("TopMetal1", name, centre - 1.0, FIXED_Y + FIXED_L / 2 - 0.5, centre + 1.0, FIXED_Y + FIXED_L / 2 + 0.5)
 
 # NMOS row: bit inverters, then the reference
 INVERTERS = []

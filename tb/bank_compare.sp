@@ -1,10 +1,11 @@
 bakline band bank units compared in small signal
 
 * plain MIM bank of the first circuit, for comparison
-* The fixed MIM keeps the first circuit's 497 fF, so both banks see today's node at code 4.
+* The fixed MIM is the first circuit's 497 fF less what the tune took from the product bank, so both
+* banks see today's node at code 4.
 .subckt bakline_bank_plain vdd vss xp xn band2 band1 band0
-XCF1 xp vss cap_cmim w=20u l=16.55u
-XCF2 xn vss cap_cmim w=20u l=16.55u
+XCF1 xp vss cap_cmim w=20u l=7.0u
+XCF2 xn vss cap_cmim w=20u l=7.0u
 XMI0 gate0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPI0 gate0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMI1 gate1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -42,7 +43,7 @@ XRN2 plate_n2 band2 vss rppd w=0.5u l=20u
 
 * macro at its operating point, code 4, held by a choke across the tank nodes
 .include design/bakline.sp
-Xdut vdd 0 iref en ref_band2 ref_band1 ref_band0 line_p line_n outp outn bakline
+Xdut vdd 0 iref en ref_band2 ref_band1 ref_band0 vtune line_p line_n outp outn bakline
 Lchoke line_p line_n 1u
 Idrive line_n line_p dc 0 ac 1
 Rloadp outp 0 50
@@ -85,6 +86,10 @@ Vband1 band1_source 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Rband1 band1_source band1 1k
 Vband0 band0_source 0 {vdd * (code - 2 * floor(code / 2))}
 Rband0 band0_source band0 1k
+
+* vtune held where band selection leaves it
+Vtune vtune_source 0 0.55
+Rtune vtune_source vtune 1k
 
 .control
 set num_threads=1

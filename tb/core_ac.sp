@@ -2,7 +2,7 @@ bakline core headroom and small-signal loop gain at band codes 4 and 0
 
 * whole macro, held at its operating point by a choke across the tank nodes
 .include design/bakline.sp
-Xdut vdd 0 iref en band2 band1 band0 line_p line_n outp outn bakline
+Xdut vdd 0 iref en band2 band1 band0 vtune line_p line_n outp outn bakline
 Lchoke line_p line_n 1u
 Idrive line_n line_p dc 0 ac 1
 Rloadp outp 0 50
@@ -32,6 +32,10 @@ Vband1 band1_source 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Rband1 band1_source band1 1k
 Vband0 band0_source 0 {vdd * (code - 2 * floor(code / 2))}
 Rband0 band0_source band0 1k
+
+* vtune held where band selection leaves it
+Vtune vtune_source 0 0.55
+Rtune vtune_source vtune 1k
 
 .control
 set num_threads=1

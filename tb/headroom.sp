@@ -1,13 +1,14 @@
 bakline tail headroom, branch currents and voltage limit in oscillation
 
 * top level with probes on the tail, the core supply and each follower's supply
-.subckt bakline_probed vdd vss iref en band2 band1 band0 line_p line_n outp outn
+.subckt bakline_probed vdd vss iref en band2 band1 band0 vtune line_p line_n outp outn
 Xcore vdd_core vss tail_core ngate line_p line_n gp gn bakline_core
 Vcore vdd vdd_core 0
 Vtail tail_core tail 0
 Xtail vdd vss iref en tail nbias ngate ctrl bakline_tail
 Xlevel vdd vss nbias en gp gn ctrl bakline_level
 Xbank vdd vss line_p line_n band2 band1 band0 bakline_bank
+Xtune vdd vss line_p line_n vtune en bakline_tune
 Xbufp vdd_bufp vss nbias en line_p outp bakline_buffer
 Vbufp vdd vdd_bufp 0
 Xbufn vdd_bufn vss nbias en line_n outn bakline_buffer
@@ -25,7 +26,7 @@ Cwire_outn outn vss 50f
 .ends bakline_probed
 
 * device under test and its tank
-Xdut vdd 0 iref en band2 band1 band0 line_p line_n outp outn bakline_probed
+Xdut vdd 0 iref en band2 band1 band0 vtune line_p line_n outp outn bakline_probed
 Xline line_p line_n line_q5
 
 .param code = 4
@@ -43,6 +44,10 @@ Vband1 band1_source 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Rband1 band1_source band1 1k
 Vband0 band0_source 0 {vdd * (code - 2 * floor(code / 2))}
 Rband0 band0_source band0 1k
+
+* vtune held where band selection leaves it
+Vtune vtune_source 0 0.55
+Rtune vtune_source vtune 1k
 
 * 50 ohm loads
 Rloadp outp 0 50

@@ -2,7 +2,7 @@ bakline envelope response to a +10% step of iref at band code 4
 
 * device under test and its tank
 .include design/bakline.sp
-Xdut vdd 0 iref en band2 band1 band0 line_p line_n outp outn bakline
+Xdut vdd 0 iref en band2 band1 band0 vtune line_p line_n outp outn bakline
 Xline line_p line_n line_q5
 
 * supply, and iref stepped from 100 uA to 110 uA at 30 ns
@@ -18,6 +18,10 @@ Vband1 band1_source 0 0
 Rband1 band1_source band1 1k
 Vband0 band0_source 0 0
 Rband0 band0_source band0 1k
+
+* vtune held where band selection leaves it
+Vtune vtune_source 0 0.55
+Rtune vtune_source vtune 1k
 
 * 50 ohm loads
 Rloadp outp 0 50

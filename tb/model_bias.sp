@@ -3,7 +3,7 @@ bakline model: branch currents and node admittance at the oscillation bias, band
 .param steal = 0
 
 * whole macro held by a choke, the level's steal set aside for a fixed one
-Xdut vdd 0 iref en band2 band1 band0 node_p node_n outp outn level_ctrl ctrl bakline_open
+Xdut vdd 0 iref en band2 band1 band0 vtune node_p node_n outp outn level_ctrl ctrl bakline_open
 Lchoke node_p node_n 1u
 Idrive node_n node_p dc 0 ac 1
 Rloadp outp 0 50
@@ -19,11 +19,15 @@ Vband2 band2 0 {vdd}
 Vband1 band1 0 0
 Vband0 band0 0 0
 
+* vtune where band selection leaves it, unless the bench sets tune_level
+.param tune_level = 0.55
+Vtune vtune 0 {tune_level}
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 op
-write model_bias_op.raw i(vdd) i(v.xdut.vxcore_vdd) i(v.xdut.vxtail_vdd) i(v.xdut.vxlevel_vdd) i(v.xdut.vxbank_vdd) i(v.xdut.vxbufp_vdd) i(v.xdut.vxbufn_vdd) i(v.xdut.vxcore_tail)
+write model_bias_op.raw i(vdd) i(v.xdut.vxcore_vdd) i(v.xdut.vxtail_vdd) i(v.xdut.vxlevel_vdd) i(v.xdut.vxbank_vdd) i(v.xdut.vxtune_vdd) i(v.xdut.vxbufp_vdd) i(v.xdut.vxbufn_vdd) i(v.xdut.vxcore_tail)
 ac lin 251 4e9 6.5e9
 write model_bias.raw v(node_p) v(node_n)
 .endc

@@ -5,8 +5,9 @@ bakline model: node current under a differential sine, band code 4, loop opened
 .param fdrive = 5.2e9
 .param ramp = 0.5n
 
-* node held by a floating sine source; the line keeps its common mode as in the oscillator
-Xdut vdd 0 iref en band2 band1 band0 node_p node_n outp outn level_ctrl ctrl bakline_open
+* node held by a floating sine source; the line keeps its common mode as in the oscillator, and
+* the fine tune is driven on its own (tb/model_tune_drive.sp)
+Xdut vdd 0 iref en band2 band1 band0 vtune node_p node_n outp outn level_ctrl ctrl bakline_drive
 Vsense_p drive_p node_p 0
 Vsense_n drive_n node_n 0
 Bdrive drive_p drive_n v = {2 * amplitude} * sin(2 * pi * {fdrive} * time) * min(time / {ramp}, 1)
@@ -25,6 +26,10 @@ Ven en 0 {vdd}
 Vband2 band2 0 {vdd}
 Vband1 band1 0 0
 Vband0 band0 0 0
+
+* vtune where band selection leaves it, unless the bench sets tune_level
+.param tune_level = 0.55
+Vtune vtune 0 {tune_level}
 
 .control
 set num_threads=1

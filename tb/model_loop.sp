@@ -1,7 +1,7 @@
 bakline model: static detector and steal of the amplitude loop, band code 4
 
 * level's gates driven apart around ngate, its steal measured into ctrl
-Xdut vdd 0 iref en band2 band1 band0 node_p node_n outp outn level_gp level_gn level_ctrl ctrl ngate bakline_loop
+Xdut vdd 0 iref en band2 band1 band0 vtune node_p node_n outp outn level_gp level_gn level_ctrl ctrl ngate bakline_loop
 Lchoke node_p node_n 1u
 Rloadp outp 0 50
 Rloadn outn 0 50
@@ -17,6 +17,10 @@ Ven en 0 {vdd}
 Vband2 band2 0 {vdd}
 Vband1 band1 0 0
 Vband0 band0 0 0
+
+* vtune where band selection leaves it, unless the bench sets tune_level
+.param tune_level = 0.55
+Vtune vtune 0 {tune_level}
 
 .control
 set num_threads=1

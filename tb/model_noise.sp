@@ -6,7 +6,7 @@ bakline model: odd-mode noise current of the node at the oscillation bias, band 
 
 * nodes shorted to each other at RF through a 1 F capacitor, whose current is read as a voltage;
 * Iinput, across the short, is the analysis's nominal input and carries nothing
-Xdut vdd 0 iref en band2 band1 band0 node_p node_n outp outn level_ctrl ctrl bakline_open
+Xdut vdd 0 iref en band2 band1 band0 vtune node_p node_n outp outn level_ctrl ctrl bakline_open
 Lchoke node_p node_n 1u
 Vshort node_p short_mid 0
 Cshort short_mid node_n 1
@@ -24,6 +24,10 @@ Ven en 0 {vdd}
 Vband2 band2 0 {vdd}
 Vband1 band1 0 0
 Vband0 band0 0 0
+
+* vtune where band selection leaves it, unless the bench sets tune_level
+.param tune_level = 0.55
+Vtune vtune 0 {tune_level}
 
 .control
 set num_threads=1

@@ -6,14 +6,14 @@ Vline_a line_a 0 dc 0 ac 1
 Vline_b line_b 0 dc 0
 
 * whole macro at its DC operating point, held by a choke across the tank nodes
-Xdut vdd 0 iref en band2 band1 band0 node_p node_n outp outn bakline
+Xdut vdd 0 iref en band2 band1 band0 vtune node_p node_n outp outn bakline
 Lchoke node_p node_n 1u
 Idrive node_n node_p dc 0 ac 1
 Rloadp outp 0 50
 Rloadn outn 0 50
 
 * node without the core and the detector, for the tank's own loss
-Xpassive vdd 0 iref_passive en band2 band1 band0 passive_p passive_n passive_outp passive_outn passive_gp passive_gn bakline_passive
+Xpassive vdd 0 iref_passive en band2 band1 band0 vtune passive_p passive_n passive_outp passive_outn passive_gp passive_gn bakline_passive
 Lpassive_choke passive_p passive_n 1u
 Ipassive_drive passive_n passive_p dc 0 ac 1
 Rpassive_loadp passive_outp 0 50
@@ -29,6 +29,10 @@ Ven en 0 {vdd}
 Vband2 band2 0 {vdd}
 Vband1 band1 0 0
 Vband0 band0 0 0
+
+* vtune where band selection leaves it, unless the bench sets tune_level
+.param tune_level = 0.55
+Vtune vtune 0 {tune_level}
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ bakline pushing at band code 4 over the supply range
 
 * device under test and its tank
 .include design/bakline.sp
-Xdut vdd 0 iref en band2 band1 band0 line_p line_n outp outn bakline
+Xdut vdd 0 iref en band2 band1 band0 vtune line_p line_n outp outn bakline
 Xline line_p line_n line_q5
 
 * supply from vdd_low, then vdd_high; every level follows it
@@ -19,6 +19,10 @@ Vband1 band1_source 0 0
 Rband1 band1_source band1 1k
 Vband0 band0_source 0 0
 Rband0 band0_source band0 1k
+
+* vtune held where band selection leaves it
+Vtune vtune_source 0 0.55
+Rtune vtune_source vtune 1k
 
 * 50 ohm loads
 Rloadp outp 0 50

@@ -1,9 +1,12 @@
 """Tests of the datasheet table and its input checks"""
+import json
 import shutil
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from bakline import datasheet
+from bakline import datasheet, measure, model, tune
 from conftest import ROOT
 
 VALUES = """\
@@ -132,7 +135,9 @@ def test_schematic_bench_fails_the_note(tmp_path):
 
 # Check the command's refusal of a run with a missing input
 
-def test_missing_band_raw_fails(tmp_path, cli):
+@pytest.mark.parametrize("missing", [Path("band") / "ss_hot" / "band_code3.raw",
+                                     Path("tune") / "ff_cold" / "tune.json"])
+def test_missing_input_fails(tmp_path, cli, missing):
     run = tmp_path / "build" / "signoff" / "bakline"
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / datasheet.LIMITS, tmp_path / datasheet.LIMITS)
@@ -140,8 +145,8 @@ def test_missing_band_raw_fails(tmp_path, cli):
     (run / "spec").mkdir(parents=True)
     write_values(run / "spec")
 
-    # Place every input but one band run; their contents are never read
-    missing = run / "spec" / "band" / "ss_hot" / "band_code3.raw"
+    # Place every input but one; their contents are never read
+    missing = run / "spec" / missing
     for path in datasheet.inputs(run, "ss_hot"):
         if path != missing:
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -168,3 +173,207 @@ def test_own_row_that_repeats_a_limit_fails(tmp_path):
     own.write_text('[[spec]]\\nname = "pout"\\nfigure = "osc.pout_dbm"\\nmin = -20\\n')
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_limits(ROOT / datasheet.LIMITS, own)
+
+
+# Build synthetic tune and model records
+
+def supplies():
+    return datasheet.read_limits(ROOT / datasheet.LIMITS)[1]
+
+
+def tune_record(corner, vdd, shift=1.0):
+    """A tune.json whose curves fall with vtune, with its figures from the bench's own code."""
+    levels = tune.levels(vdd)
+    offsets = levels - tune.CENTRE
+    codes = np.arange(measure.BAND_CODES)[:, None]
+    curves = (measure.TARGET_GHZ * 1e9 * shift * (1 + 0.028 * (codes - 4))
+              * (1 - 0.06 * offsets - 0.03 * offsets ** 2))
+    centre = float(np.interp(tune.CENTRE, levels, curves[4])) / 1e9
+    up, down = curves[4][0] / 1e9 * 1.002, curves[4][-1] / 1e9 * 0.998
+    record = dict(tune.tuning(curves, levels, measure.TARGET_GHZ * 1e9, vdd),
+                  corner=corner, vdd=vdd, f_centre_ghz=centre, f_up_ghz=up, f_down_ghz=down,
+                  amplitude_centre_v=0.45, amplitude_up_v=0.46, amplitude_down_v=0.44,
+                  tune_up_pct=(up / centre - 1) * 100, tune_down_pct=(1 - down / centre) * 100,
+                  curve_scale=1.0, levels_v=levels.tolist(), curves_ghz=(curves / 1e9).tolist())
+    return json.loads(json.dumps(record))
+
+
+def model_record(corner, fm_dbc=-125.0):
+    leeson = float(model.leeson(5.2e9, 5.0, 3.0, 1e-3, 300.0))
+    return {"corner": corner, "freq_ghz": 5.2, "amplitude_v": 0.45, "tail_ma": 3.0,
+            "steal_ua": 50.0, "f_small_ghz": 5.21, "q": 5.0, "noise_factor": 3.0,
+            "signal_power_w": 1e-3, "temperature_k": 300.0, "pn_leeson_dbc": leeson,
+            "pn_fm_dbc": fm_dbc, "pn_dbc": model.power_sum(leeson, fm_dbc),
+            "osc_freq_ghz": 5.2, "freq_error_pct": 0.1, "kvco_mhz_per_v": 180.0,
+            "branch_ma": {"core": 3.0, "buffers": 4.0}}
+
+
+def write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def write_records(run, shifts=None, models=None):
+    """tune.json and model.json at every corner; shifts move a corner's whole tune."""
+    shifts = shifts or {}
+    models = models or {}
+    for corner, vdd in supplies().items():
+        record = tune_record(corner, vdd, shifts.get(corner, 1.0))
+        write_json(run / "spec" / "tune" / corner / "tune.json", record)
+        write_json(run / "spec" / "model" / corner / "model.json",
+                   models.get(corner, model_record(corner)))
+
+
+def read_tunes(run):
+    return {corner: datasheet.read_tune(run / "spec" / "tune" / corner / "tune.json", corner,
+                                        vdd) for corner, vdd in supplies().items()}
+
+
+def blank_figure(*args):
+    return datasheet.new_figure()[0]
+
+
+# Check the fine tune's figures and table
+
+def test_tune_figures_and_table_from_a_synthetic_run(tmp_path, monkeypatch):
+    run = tmp_path / "build" / "signoff" / "bakline"
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / datasheet.LIMITS, tmp_path / datasheet.LIMITS)
+    shutil.copy(ROOT / datasheet.CONFIG, tmp_path / datasheet.CONFIG)
+    (run / "spec").mkdir(parents=True)
+    write_values(run / "spec")
+
+    # Place empty raw files and stand in for the figures that read them
+    for path in datasheet.inputs(run, "ss_hot"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    for name in ("band_figure", "startup_figure", "spectrum_figure", "step_figure"):
+        monkeypatch.setattr(datasheet, name, blank_figure)
+    write_records(run, shifts={"ss_hot": 0.99, "ff_cold": 1.01})
+
+    # Mark every macro bench of the values as extracted
+    rows, _ = datasheet.read_limits(ROOT / datasheet.LIMITS, ROOT / datasheet.CONFIG)
+    benches = {datasheet.bench_of(rows[entry["row"]])
+               for entry in datasheet.read_values(run / "spec" / "values.csv")
+               if datasheet.source(rows[entry["row"]]) == "macro"}
+    cells = "".join(f"* {cell}, extracted by Magic\n" for cell in datasheet.DRAWN)
+    for bench in benches:
+        for corner in datasheet.CORNERS:
+            folder = run / "spec" / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "cells.spice").write_text(cells)
+
+    print(f"building the datasheet from {run}")
+    out = tmp_path / "doc"
+    assert datasheet.main([str(run), "--run-name", "test", "--out", str(out)]) == 0
+    for name in ("datasheet_tune.png", "datasheet_kvco.png", "datasheet_phase_noise.png"):
+        assert (out / name).stat().st_size > 0
+
+    text = (out / "datasheet_tune.rst").read_text()
+    print(text)
+    first, second = text.splitlines()[:2]
+    assert first == ".. Generated by bakline/datasheet.py from the run folder " \
+                    "build/signoff/bakline, run test."
+    assert second == ".. Run `make datasheet` to write it again."
+    assert "model estimate" in text and "schematic" in text
+    record = tune_record("tt", supplies()["tt"])
+    assert table_row(text.replace("   * - tt", "   * - ``tt``"), "tt") == [
+        "4", f"{record['lock_vtune_v']:.3f}", f"{record['kvco_min_mhz_per_v']:.1f}",
+        f"{record['kvco_max_mhz_per_v']:.1f}",
+        f"{record['kvco_ratio']:.2f} (code {record['kvco_ratio_code']})",
+        f"{record['tune_up_pct']:.2f}", f"{record['tune_down_pct']:.2f}", "-125.0"]
+    assert [line for line in text.splitlines() if line.startswith("   * - ")] == [
+        "   * - Corner", *[f"   * - {corner}" for corner in datasheet.CORNERS]]
+    results = (out / "datasheet_results.rst").read_text()
+    assert "the fine tune and the buffers are schematic" in results
+
+
+@pytest.mark.parametrize("shifts, slowest, fastest, panels", [
+    ({"ss_cold": 0.995, "ss_hot": 0.99, "ff_cold": 1.01}, "ss_hot", "ff_cold",
+     ["tt", "ss_hot, slowest", "ff_cold, fastest"]),
+    ({"ss_cold": 1.005, "ss_hot": 1.01, "ff_cold": 0.99}, "ff_cold", "ss_hot",
+     ["tt", "ff_cold, slowest", "ss_hot, fastest"]),
+    ({"tt": 0.985, "ss_cold": 0.99, "ss_hot": 0.995}, "tt", "ff_cold",
+     ["tt, slowest", "ff_cold, fastest"]),
+])
+def test_slowest_and_fastest_corners(tmp_path, shifts, slowest, fastest, panels):
+    write_records(tmp_path, shifts)
+    tunes = read_tunes(tmp_path)
+    print({corner: round(record["f_centre_ghz"], 4) for corner, record in tunes.items()})
+    assert datasheet.extreme_corners(tunes) == (slowest, fastest)
+
+    # Show tt first, then the slowest and the fastest, each once
+    figure = datasheet.tune_figure(tunes, "run test")
+    titles = [axes.get_title() for axes in figure.axes]
+    print(titles)
+    assert [title.split(", vdd")[0] for title in titles] == panels
+
+
+def garble(record, key, value):
+    return dict(record, **{key: value})
+
+
+GOOD = tune_record("tt", 1.2)
+ROWS = GOOD["curves_ghz"]
+
+
+@pytest.mark.parametrize("record, reason", [
+    (garble(GOOD, "curves_ghz", ROWS[:7]), "curves_ghz has shape"),
+    (garble(GOOD, "curves_ghz", [row[:8] for row in ROWS]), "curves_ghz has shape"),
+    (garble(GOOD, "curves_ghz", [ROWS[0][:8], *ROWS[1:]]), "curves_ghz"),
+    (garble(GOOD, "curves_ghz", [[str(value) + " GHz" for value in row] for row in ROWS]),
+     "curves_ghz is not an array"),
+    (garble(GOOD, "curves_ghz", [[None] * tune.LEVELS] + ROWS[1:]), "NaN"),
+    (garble(GOOD, "picked_code", 8), "not a band code"),
+    (garble(GOOD, "levels_v", tune.levels(1.32).tolist()), "levels_v do not rise"),
+    (garble(GOOD, "kvco_max_mhz_per_v", GOOD["kvco_max_mhz_per_v"] * 1.01), "kvco_max"),
+    (garble(GOOD, "tune_up_pct", "high"), "tune_up_pct"),
+    (garble(GOOD, "corner", "ff_cold"), "holds corner"),
+    ({key: value for key, value in GOOD.items() if key != "curves_ghz"}, "no key curves_ghz"),
+])
+def test_garbled_tune_record_fails(tmp_path, record, reason):
+    path = write_json(tmp_path / "tune.json", record)
+    with pytest.raises(datasheet.DatasheetError, match=reason) as error:
+        datasheet.read_tune(path, "tt", 1.2)
+    print(error.value)
+
+
+def test_tune_record_at_another_supply_fails(tmp_path):
+    path = write_json(tmp_path / "tune.json", tune_record("tt", 1.32))
+    with pytest.raises(datasheet.DatasheetError, match="not the corner's 1.2 V") as error:
+        datasheet.read_tune(path, "tt", 1.2)
+    print(error.value)
+
+
+# Check the phase noise against the model's records
+
+def test_phase_noise_checks_leeson_apart_from_the_fm_term(tmp_path):
+    print("an FM term 3 dB under the Leeson estimate lifts pn_dbc by 1.8 dB and must pass")
+    leeson = model_record("tt")["pn_leeson_dbc"]
+    write_records(tmp_path, models={corner: model_record(corner, leeson - 3)
+                                    for corner in datasheet.CORNERS})
+    figure = datasheet.phase_noise_figure(tmp_path, "run test")
+    labels = figure.axes[0].get_legend_handles_labels()[1]
+    assert "FM term at 1 MHz" in labels and "total at 1 MHz" in labels
+    assert "model estimate" in figure.axes[0].get_ylabel()
+
+
+@pytest.mark.parametrize("key, change, reason", [
+    ("pn_leeson_dbc", 1.0, "Leeson gives"),
+    ("pn_dbc", 1.0, "add up to"),
+    ("pn_fm_dbc", None, "no key pn_fm_dbc"),
+    ("pn_fm_dbc", "low", "pn_fm_dbc is 'low'"),
+])
+def test_garbled_model_record_fails(tmp_path, key, change, reason):
+    record = model_record("ss_cold")
+    if change is None:
+        del record[key]
+    elif isinstance(change, str):
+        record[key] = change
+    else:
+        record[key] += change
+    write_records(tmp_path, models={"ss_cold": record})
+    with pytest.raises(datasheet.DatasheetError, match=reason) as error:
+        datasheet.phase_noise_figure(tmp_path, "run test")
+    print(error.value)

@@ -96,6 +96,110 @@ def test_leeson_of_a_known_tank():
     assert value == pytest.approx(-119.85, abs=0.01)
 
 
+def test_fm_term_of_a_known_tune():
+    kvco, density = 475e6, 4.7e-18
+    hand = 10 * math.log10(kvco ** 2 * density / (2 * 1e6 ** 2))
+    value = model.fm_noise(kvco, density)
+    print(f"FM term, 475 MHz/V, 4.7e-18 V^2/Hz, 1 MHz: {value:.2f} dBc/Hz against {hand:.2f}")
+    assert value == pytest.approx(hand, abs=1e-9)
+
+    # Typed in, so that a factor of 2 in K (+6 dB) or a missing /2 (+3 dB) shows
+    assert value == pytest.approx(-122.76, abs=0.01)
+    assert model.fm_noise(kvco, density, offset=1e5) == pytest.approx(-102.76, abs=0.01)
+
+
+@pytest.mark.parametrize("kvco, density", [(0.0, 4.7e-18), (-475e6, 4.7e-18), (475e6, 0.0),
+                                           (475e6, -4.7e-18), (math.nan, 4.7e-18),
+                                           (475e6, math.nan), (math.inf, 4.7e-18)])
+def test_fm_term_fails_on_a_bad_input(kvco, density):
+    print(f"FM term of K {kvco} Hz/V, S_v {density} V^2/Hz")
+    with pytest.raises(model.ModelError):
+        model.fm_noise(kvco, density)
+
+
+def test_power_sum_of_known_terms():
+    # Typed in: 10 log10(10^-10 + 10^-11) and two equal terms 3.01 dB up
+    value = model.power_sum(-100.0, -110.0)
+    print(f"-100 and -110 dBc/Hz as power: {value:.3f} dBc/Hz")
+    assert value == pytest.approx(10 * math.log10(1e-10 + 1e-11), abs=1e-9)
+    assert value == pytest.approx(-99.586, abs=0.001)
+    assert model.power_sum(-110.0, -100.0) == pytest.approx(value, abs=1e-12)
+    assert model.power_sum(-120.0, -120.0) == pytest.approx(-116.99, abs=0.01)
+    for first, second in ((-100.0, math.nan), (math.nan, -100.0), (-math.inf, -100.0)):
+        with pytest.raises(model.ModelError):
+            model.power_sum(first, second)
+
+
+def test_tune_density_of_known_shares():
+    # One segment carries the whole K_VCO: its density, halved for the two independent nodes
+    densities = [1e-17, 4.7e-18, 2e-18, 3e-17, 5e-18]
+    value = model.tune_density([0, 0, 0, 1, 0], densities)
+    print(f"whole share on segment 3: {value:.3g} V^2/Hz")
+    assert value == pytest.approx(1.5e-17, rel=1e-12)
+
+    # Two segments share it equally
+    value = model.tune_density([0.5, 0.5, 0, 0, 0], densities)
+    hand = 0.25 / 2 * 1e-17 + 0.25 / 2 * 4.7e-18
+    print(f"equal shares on segments 0 and 1: {value:.3g} V^2/Hz against {hand:.3g}")
+    assert value == pytest.approx(hand, rel=1e-12)
+    assert value == pytest.approx(1.8375e-18, rel=1e-9)
+
+
+def test_tune_noise_in_either_order():
+    shares = [0.05, 0.6, 0.3, 0.05, 0.0]
+    densities = [1e-17, 4.7e-18, 2e-18, 3e-17, 5e-18]
+    results = []
+    for order in (1, -1):
+        result = {"pn_leeson_dbc": -110.0}
+        model_bench.add_tune_noise(result, 475e6, shares[::order], densities[::order])
+        results.append(result)
+    density = sum(share ** 2 / 2 * value for share, value in zip(shares, densities))
+    hand = 10 * math.log10(475e6 ** 2 * density / 2e12)
+    print(f"FM term {results[0]['pn_fm_dbc']:.2f} dBc/Hz against {hand:.2f}, "
+          f"total {results[0]['pn_dbc']:.2f} dBc/Hz")
+    for result in results:
+        assert result["tune_sv"] == pytest.approx(density, rel=1e-12)
+        assert result["kvco_mhz_per_v"] == pytest.approx(475)
+        assert result["pn_fm_dbc"] == pytest.approx(hand, abs=1e-9)
+        assert result["pn_dbc"] == pytest.approx(
+            10 * math.log10(1e-11 + 10 ** (hand / 10)), abs=1e-9)
+
+
+@pytest.mark.parametrize("shares, densities", [
+    ([0.5, 0.4], [1e-17, 1e-17]),
+    ([1.2, -0.2], [1e-17, 1e-17]),
+    ([0.5, 0.5], [1e-17, 0.0]),
+    ([0.5, 0.5], [1e-17]),
+    ([0.5, math.nan], [1e-17, 1e-17]),
+    ([], []),
+])
+def test_tune_density_fails_on_bad_shares(shares, densities):
+    print(f"shares {shares}, densities {densities}")
+    with pytest.raises(model.ModelError):
+        model.tune_density(shares, densities)
+
+
+def test_start_copies_write_their_own_raw_files(tmp_path):
+    os.chdir(ROOT)
+    for level in model_bench.TUNE_LEVELS:
+        deck = Path(model_bench.start_deck(str(tmp_path), ["header.spice"], level)).read_text()
+        name = model_bench.start_name(level)
+        print(f"{name}: tune_level {level}")
+        assert re.search(rf"(?m)^\.param tune_level = {level:g}$", deck)
+        assert re.search(rf"(?m)^write {name}\.raw i\(vline_a\)", deck)
+        assert "model_start.raw" not in deck
+
+
+def test_falling_tune_gain_fails(tmp_path, monkeypatch):
+    # The resonance rises with vtune here, so K_VCO would be negative
+    freqs = iter([5.1e9, 5.2e9])
+    monkeypatch.setattr(model_bench, "read_start", lambda folder, name: {
+        "freq": None, "line": None, "node": None})
+    monkeypatch.setattr(model, "resonance", lambda freq, line, node: next(freqs))
+    with pytest.raises(model.ModelError, match="does not fall"):
+        model_bench.read_kvco(str(tmp_path))
+
+
 def test_tank_q_of_a_parallel_rlc():
     resistance, inductance, capacitance = 300.0, 1.0e-9, 1.0e-12
     f0 = 1 / (2 * np.pi * math.sqrt(inductance * capacitance))
@@ -120,7 +224,7 @@ def test_bench_copy_moves_the_level_output():
     text = topology.open_top("bakline_open", rewire={("Xlevel", "ctrl"): "level_ctrl"},
                              probes=[("Xcore", "tail")], expose=["ctrl"])
     print(text)
-    assert ".subckt bakline_open vdd vss iref en band2 band1 band0 line_p line_n outp outn " \
+    assert ".subckt bakline_open vdd vss iref en band2 band1 band0 vtune line_p line_n outp outn " \
            "level_ctrl ctrl" in text
     assert "Xlevel vdd vss nbias en gp gn level_ctrl bakline_level" in text
     assert "vxcore_tail xcore_tail tail 0" in text
@@ -261,7 +365,7 @@ def test_solve_of_a_known_pair():
     assert result["amplitude_v"] == pytest.approx(textbook, rel=0.02)
     assert result["freq_ghz"] == pytest.approx(5.1950, abs=0.001)
     assert result["tail_ma"] == pytest.approx(0.8)
-    assert result["pn_dbc"] < -100
+    assert result["pn_leeson_dbc"] < -100
 
 
 def test_solve_with_the_loop_closed():
