@@ -10,7 +10,7 @@ from bakline import measure, model, ngspice, raw
 
 STEP_DECK = os.path.join("tb", "tune.sp")
 MODEL_DECK = os.path.join("tb", "tune_model.sp")
-STOP = 58e-9
+STOP = 66e-9
 CENTRE = 0.55
 EDGE = 0.3
 LEVELS = 9

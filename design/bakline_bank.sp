@@ -52,10 +52,10 @@ XPL2 pull2 gate2 level level sg13_lv_pmos w=1u l=0.13u ng=1
 * Each unit is its MIM, a switch from the MIM's plate and a MOS capacitor behind the switch, gated
 * by the bit's gate line. The switch gates of each side reach their drive line through a resistor,
 * so at RF they follow the plate and the overlap drops out of the open branch's residue.
-XCP0_1 xp plate_p0 cap_cmim w=9.85u l=9.85u   ; 150 fF at tt, so the unit step is about 55 fF in series with the MOS capacitor
+XCP0_1 xp plate_p0 cap_cmim w=9.75u l=9.75u   ; 150 fF at tt, so the unit step is about 55 fF in series with the MOS capacitor
 XSP0_1 plate_p0 switch_p0 mos_p0 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; 2u fingers keep the extracted device count down, drains inside on the plate, on-state Q 10.9 at ss_hot
 XMP0_1 mos_p0 gate0 mos_p0 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; about the MIM with the switch source, so the unit follows the node's smaller MIM share with the tune in it; 3.1u fingers keep the drawn finger positions
-XCN0_1 xn plate_n0 cap_cmim w=9.85u l=9.85u   ; 150 fF at tt, so the unit step is about 55 fF in series with the MOS capacitor
+XCN0_1 xn plate_n0 cap_cmim w=9.75u l=9.75u   ; 150 fF at tt, so the unit step is about 55 fF in series with the MOS capacitor
 XSN0_1 plate_n0 switch_n0 mos_n0 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; 2u fingers keep the extracted device count down, drains inside on the plate, on-state Q 10.9 at ss_hot
 XMN0_1 mos_n0 gate0 mos_n0 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; about the MIM with the switch source, so the unit follows the node's smaller MIM share with the tune in it; 3.1u fingers keep the drawn finger positions
 XRP0 plate_p0 pull0 vss rhigh w=0.5u l=15u       ; about 40 kohm, small plate load and little loss
@@ -64,16 +64,16 @@ XGP0 switch_p0 drive0 vss rhigh w=0.5u l=40u     ; about 110 kohm, long against 
 XGN0 switch_n0 drive0 vss rhigh w=0.5u l=40u     ; same as XGP0
 
 * branch of two units, band1
-XCP1_1 xp plate_p1 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCP1_1 xp plate_p1 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSP1_1 plate_p1 switch_p1 mos_p1 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMP1_1 mos_p1 gate1 mos_p1 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCN1_1 xn plate_n1 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCN1_1 xn plate_n1 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSN1_1 plate_n1 switch_n1 mos_n1 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMN1_1 mos_n1 gate1 mos_n1 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCP1_2 xp plate_p1 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCP1_2 xp plate_p1 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSP1_2 plate_p1 switch_p1 mos_p1 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMP1_2 mos_p1 gate1 mos_p1 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCN1_2 xn plate_n1 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCN1_2 xn plate_n1 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSN1_2 plate_n1 switch_n1 mos_n1 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMN1_2 mos_n1 gate1 mos_n1 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
 XRP1 plate_p1 pull1 vss rhigh w=0.5u l=15u       ; same as XRP0
@@ -82,28 +82,28 @@ XGP1 switch_p1 drive1 vss rhigh w=0.5u l=40u     ; same as XGP0
 XGN1 switch_n1 drive1 vss rhigh w=0.5u l=40u     ; same as XGP0
 
 * branch of four units, band2
-XCP2_1 xp plate_p2 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCP2_1 xp plate_p2 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSP2_1 plate_p2 switch_p2 mos_p2 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMP2_1 mos_p2 gate2 mos_p2 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCN2_1 xn plate_n2 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCN2_1 xn plate_n2 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSN2_1 plate_n2 switch_n2 mos_n2 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMN2_1 mos_n2 gate2 mos_n2 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCP2_2 xp plate_p2 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCP2_2 xp plate_p2 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSP2_2 plate_p2 switch_p2 mos_p2 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMP2_2 mos_p2 gate2 mos_p2 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCN2_2 xn plate_n2 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCN2_2 xn plate_n2 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSN2_2 plate_n2 switch_n2 mos_n2 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMN2_2 mos_n2 gate2 mos_n2 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCP2_3 xp plate_p2 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCP2_3 xp plate_p2 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSP2_3 plate_p2 switch_p2 mos_p2 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMP2_3 mos_p2 gate2 mos_p2 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCN2_3 xn plate_n2 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCN2_3 xn plate_n2 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSN2_3 plate_n2 switch_n2 mos_n2 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMN2_3 mos_n2 gate2 mos_n2 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCP2_4 xp plate_p2 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCP2_4 xp plate_p2 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSP2_4 plate_p2 switch_p2 mos_p2 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMP2_4 mos_p2 gate2 mos_p2 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
-XCN2_4 xn plate_n2 cap_cmim w=9.85u l=9.85u   ; unit MIM, own mismatch draw
+XCN2_4 xn plate_n2 cap_cmim w=9.75u l=9.75u   ; unit MIM, own mismatch draw
 XSN2_4 plate_n2 switch_n2 mos_n2 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit switch, own mismatch draw
 XMN2_4 mos_n2 gate2 mos_n2 vss sg13_lv_nmos w=21.7u l=0.3u ng=7   ; unit MOS capacitor, own mismatch draw
 XRP2 plate_p2 pull2 vss rhigh w=0.5u l=15u       ; same as XRP0

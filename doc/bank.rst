@@ -126,7 +126,9 @@ node at code 4 (fF)                    1003     1027     1023     991.7
 
 These small-signal figures read lower than the transient ones of ``band`` (band_above 8.09% at
 ff_cold against 7.87% here before the change), which judge the rows. The tables further down were
-taken with the earlier units and were not run again.
+taken with the earlier units and were not run again. The first ``.ci/run`` with this unit gave
+band_step 2.9994% at ss_hot and band_above 8.22% at ff_cold, so the MIM was trimmed to 9.75 um
+square, which takes about 1% off the step at every corner.
 
 The MOS capacitor carries about 75 mV at a held amplitude of 0.40 V differential peak, so it stays
 close to linear at the level's overdrive.
@@ -179,7 +181,7 @@ Sizes
 Device              Size                                              Count per node
 ==================  ================================================  ====================
 fixed MIM           cap_cmim w=20u l=5.2u (156 fF at tt)              1
-unit MIM            cap_cmim w=9.85u l=9.85u (146 fF at tt)           7
+unit MIM            cap_cmim w=9.75u l=9.75u (143 fF at tt)           7
 unit switch         sg13_lv_nmos w=20u l=0.13u ng=10                  7
 unit MOS capacitor  sg13_lv_nmos w=21.7u l=0.3u ng=7                  7
 switch gate         rhigh w=0.5u l=40u (about 110 kohm)               3
@@ -201,7 +203,7 @@ were centred on an extraction in which the kit computed a default junction area 
 that Magic had left at zero, which put about 4% more capacitance behind each MOS capacitor than
 the layout has (design review R45). On the merged extraction, which keeps Magic's areas, the unit
 step fell by about 4% and band_above read 7.94% at ff_cold, so the unit MIM became 8.75 um square,
-and 9.85 um with the fine tune in the node (see Tracking).
+and 9.75 um with the fine tune in the node (see Tracking).
 ``bank_steps`` on the extracted bank gives a unit step of 53.0 fF and a weight error of 1.91% at
 tt, and 1.77%, 1.76% and 2.08% at ss_cold, ss_hot and ff_cold.
 

@@ -159,7 +159,7 @@ keeps the RF across the switch small, so the switch does not rectify it. The lad
 within a few nanoseconds.
 
 The rows of the fine tune are in ``signoff/bakline.toml``. The bench ``tune`` steps vtune at code 4
-in one transient (0.55 V until 30 ns, 0.3 V until 44 ns, vdd - 0.3 V until 58 ns, 1 ns edges through
+in one transient (0.55 V until 30 ns, 0.3 V until 44 ns, vdd - 0.3 V until 66 ns, 1 ns edges through
 1 kohm) and takes the frequency on the last 5 ns of each plateau once its envelope is flat. It also
 runs the macro's small-signal resonance with the line at the eight codes and nine vtune levels,
 scales those curves onto the transistors' frequency at code 4 and 0.55 V, and gives the picked
@@ -265,6 +265,27 @@ three crossings with bcs passives (8.17% to 8.21%) and band_step at ss_cold_high
 (2.922% and 2.925%). The band crossings narrow the window from both sides, because the bcs
 passives shrink the unit step and wcs passives at 1.32 V widen it. tail_mirror now holds the tail
 alone, with no steal from the loop, which is why it reads higher than before at ff_hot_low.
+
+The table above was taken before the fine tune. With the tune in the node and the recentred unit
+(unit MIM 9.85 um, MOS capacitor 21.7 um), band ran again at the five crossings
+(``signoff sim`` of ``crossings/bakline.toml``, 40 ns runs, the bank pitch of 11.4 um, which
+differs from the drawn 11.7 um by a few tenths of a fF on the tank node; the unit MIM is now 9.75 um,
+about 1% less step):
+
+===================================  ============  ==========  ===========  ==========  ===========
+Figure                               ss_cold_high  ff_hot_low  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold
+===================================  ============  ==========  ===========  ==========  ===========
+band_error, %                        0.66          1.04        0.24         0.53        0.38
+band_above, %                        8.88          8.32        8.60         8.53        8.51
+band_below, %                        9.16          8.75        8.88         8.92        8.92
+band_step, %                         3.020         2.822       2.934        2.909       2.891
+===================================  ============  ==========  ===========  ==========  ===========
+
+band_step misses its 3% at ss_cold_high, where wcs passives at 1.32 V widen the step most
+(``signoff/pending``). The tune's capacitance at 0.55 V moves with the process threshold, so it
+spreads the node's capacitance over the crossings by more than the window allows. ``tune_swing``
+at all 16 crossings (``make sixteen``) gives 262 fF (ss_bcs_hot_high) to 324 fF (ff_wcs_cold_low)
+per node at 0.55 V, and a swing of 124 fF to 234 fF over the window, at least 100 fF everywhere.
 
 Extraction and run time
 -----------------------

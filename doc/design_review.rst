@@ -421,7 +421,7 @@ built circuit showed.
        crossings, and count the tune's 10 fF allowance inside the spread of r of 1.08.
      - With the tune in, band_step read 3.04% at ss_cold and ss_hot and band_above 8.09% at
        ff_cold, because the node's MIM share fell. The unit's MOS capacitor was cut to about its
-       MIM (21.7 um) and the MIM grew to 9.85 um, which brought the ratio of r between ss_hot and
+       MIM (21.7 um) and the MIM grew to 9.85 um (later trimmed to 9.75 um), which brought the ratio of r between ss_hot and
        ff_cold from 1.083 to 1.064 (``bank_compare`` on the merged extraction). The tune's own
        capacitance at 0.55 V spreads by 25 fF over the corners and 62 fF over the 16 crossings
        (``tune_swing``), against the 10 fF allowed, so that part stays open

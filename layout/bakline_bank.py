@@ -65,7 +65,7 @@ def boxes(cell, name):
 # Unit array, drawn for the xp half at negative x and mirrored for xn
 PITCH = 11.7
 BRANCH = [2, 2, 1, 0, 1, 2, 2]
-MIM = 9.85
+MIM = 9.75
 MIM_X = -33.88
 SWITCH_X = -21.8
 SWITCH_SHIFT = 1.0

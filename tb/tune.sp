@@ -34,7 +34,7 @@ Ikick line_p line_n dc 0 trrandom(2 10p 0 2u)
 set num_threads=1
 option method=gear reltol=1e-4
 save v(line_p) v(line_n) v(vtune)
-tran 2p 58n 0 2p
+tran 2p 66n 0 2p
 write tune.raw v(line_p) v(line_n) v(vtune)
 .endc
 .end

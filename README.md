@@ -9,8 +9,8 @@ joins the two oscillating nodes outside the macro, and the node capacitance shor
 30 degrees on each side of its odd-mode virtual ground. The macro holds a complementary
 cross-coupled core that cancels the line loss, an NMOS tail mirror fed by a reference current, an
 amplitude loop that trims the tail from the swing on the core's NMOS gates, a 3-bit
-binary-weighted band bank whose units follow the node over the process corners, and two
-source-follower buffers. The idea follows Section 4.2, "Distributed CMOS Oscillator Using CCS
+binary-weighted band bank whose units follow the node over the process corners, a MOS-varactor
+fine tune on the pin vtune for a later PLL, and two source-follower buffers. The idea follows Section 4.2, "Distributed CMOS Oscillator Using CCS
 TLs", of the chapter "Practical Design" of a thesis on synthetic complementary-conducting-strip
 transmission lines.
 
@@ -26,9 +26,9 @@ transmission lines.
  iref ──────┤   tail mirror  ├────────────────────────┘     ┌────┴────┐
  en ────────┤  (enable)      │                  band[2:0] ──┤  bank   ├── xp, xn
             └──────┬─────────┘                              └─────────┘
-                   │ ctrl
-            ┌──────┴─────────┐
- gp, gn ────┤ amplitude loop │
+                   │ ctrl                                   ┌─────────┐
+            ┌──────┴─────────┐                    vtune ────┤  tune   ├── xp, xn
+ gp, gn ────┤ amplitude loop │                              └─────────┘
             └────────────────┘
 ```
 
@@ -108,9 +108,11 @@ extract` extracts them with Magic (`signoff extract layout/extract.toml`) and me
 parallel fingers into build/merged, the netlists that every configuration simulates. `make rules`
 measures LU.b and the wide-metal spacing rules on them (`layout/rules.py`), and `make plot` renders
 them for the documents. `make design-benches` runs the benches that carry no row (core loop gain and headroom,
-bank branches and the tracking comparison, the bank's level start-up, enable toggled).
+bank branches and the tracking comparison, the bank's level start-up, enable toggled, one tune
+segment's C-V and the tune on both model cards).
 `make crossings` runs osc, band and each block's own bench once at the crossings of the
-specification's ranges (`crossings/`, outside CI). `make lines` regenerates the two line ladders.
+specification's ranges (`crossings/`, outside CI), and `make sixteen` runs the small-signal band and
+tune benches at all 16 crossings. `make lines` regenerates the two line ladders.
 
 ## Sign-off
 
