@@ -36,23 +36,10 @@ def write_decks(folder, header, netlist):
 
 def simulate(folder, decks):
     """Run the groups side by side, one ngspice each; any error voids the sweep."""
-    runs = []
     try:
-        for deck in decks:
-            runs.append(ngspice.start(folder, deck))
-    except OSError:
-        # Stop the groups already started, so none is left running without its sweep
-        ngspice.stop(runs)
-        raise
-
-    failures = []
-    for run in runs:
-        try:
-            ngspice.finish(run)
-        except ngspice.RunError as error:
-            failures.append(str(error))
-    if failures:
-        raise measure.MeasureError("; ".join(failures))
+        ngspice.run_all(folder, decks)
+    except ngspice.RunError as error:
+        raise measure.MeasureError(str(error)) from error
 
 
 def sweep(folder):

@@ -43,3 +43,24 @@ def stop(runs):
         process.kill()
         process.wait()
         stream.close()
+
+
+def run_all(folder, decks):
+    """Run decks side by side, one ngspice each; any error voids them all."""
+    runs = []
+    try:
+        for deck in decks:
+            runs.append(start(folder, deck))
+    except OSError:
+        # Stop the runs already started, so none is left going on its own
+        stop(runs)
+        raise
+
+    failures = []
+    for run in runs:
+        try:
+            finish(run)
+        except RunError as error:
+            failures.append(str(error))
+    if failures:
+        raise RunError("; ".join(failures))

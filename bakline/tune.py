@@ -74,21 +74,10 @@ def write_model_deck(folder, header, netlist, vdd):
 
 def simulate(folder, decks):
     """Run the decks side by side; any error voids the bench."""
-    runs = []
     try:
-        for deck in decks:
-            runs.append(ngspice.start(folder, deck))
-    except OSError:
-        ngspice.stop(runs)
-        raise
-    failures = []
-    for run in runs:
-        try:
-            ngspice.finish(run)
-        except ngspice.RunError as error:
-            failures.append(str(error))
-    if failures:
-        raise measure.MeasureError("; ".join(failures))
+        ngspice.run_all(folder, decks)
+    except ngspice.RunError as error:
+        raise measure.MeasureError(str(error)) from error
 
 
 # Transistor steps

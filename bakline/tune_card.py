@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from bakline import measure, ngspice, raw
+from bakline.tune import environment
 
 CELL = "bakline_tune"
 FREQ = 5.2e9
@@ -13,13 +14,6 @@ STEP = 0.05
 EDGE = 0.3
 SPAN = 0.2
 FAILED = re.compile(r"(?im)^warning: source stepping failed")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set: run this through the sign-off bench")
-    return value
 
 
 def rf_copy(netlist):

@@ -2,8 +2,8 @@
 .subckt bakline_bank vdd vss xp xn band2 band1 band0
 
 * fixed capacitance, retuned with l at 30 fF per um
-XCF1 xp vss cap_cmim w=20u l=5.2u   ; sets code 4 at 5.20 GHz with the tune at 0.55 V, the drawn core, the extracted bank and the buffers
-XCF2 xn vss cap_cmim w=20u l=5.2u   ; same as XCF1 on the other node
+XCF1 xp vss cap_cmim w=20u l=5.5u   ; sets code 4 at 5.20 GHz with the tune at 0.55 V, the drawn core, the extracted bank and the buffers
+XCF2 xn vss cap_cmim w=20u l=5.5u   ; same as XCF1 on the other node
 
 * level reference
 * The MOS capacitor gates and the open plates sit on this level, not on vdd, because the unit's step

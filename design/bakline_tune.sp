@@ -21,10 +21,10 @@ XUI mirror start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1    ; pulls the mirror o
 
 * ladder
 XTP3 bias4 mirror vdd vdd sg13_lv_pmos w=1920u l=8u ng=96  ; 120 times XTP1, about 120 uA, so the ladder takes the channels' kick at enable within a few ns
-XL4 bias4 bias3 vss rppd w=6u l=29u                         ; about 1.25 kohm a step, 0.135 V at 27 C
-XL3 bias3 bias2 vss rppd w=6u l=29u
-XL2 bias2 bias1 vss rppd w=6u l=29u
-XL1 bias1 vss vss rppd w=6u l=29u
+XL4 bias4 bias3 vss rppd w=6u l=50u                         ; about 2.1 kohm, a wider top step, so the top segment still turns at ff_cold near vdd - 0.3 V
+XL3 bias3 bias2 vss rppd w=6u l=33u                         ; about 1.4 kohm a step, 0.15 V at 27 C
+XL2 bias2 bias1 vss rppd w=6u l=33u
+XL1 bias1 vss vss rppd w=6u l=33u
 XLC bias4 vss cap_cmim w=10u l=10u                          ; holds the ladder's top against the coupled RF
 
 * pseudo-resistor gate levels, one replica per ladder level

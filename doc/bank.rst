@@ -180,7 +180,7 @@ Sizes
 ==================  ================================================  ====================
 Device              Size                                              Count per node
 ==================  ================================================  ====================
-fixed MIM           cap_cmim w=20u l=5.2u (156 fF at tt)              1
+fixed MIM           cap_cmim w=20u l=5.5u (165 fF at tt)              1
 unit MIM            cap_cmim w=9.75u l=9.75u (143 fF at tt)           7
 unit switch         sg13_lv_nmos w=20u l=0.13u ng=10                  7
 unit MOS capacitor  sg13_lv_nmos w=21.7u l=0.3u ng=7                  7

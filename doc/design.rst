@@ -28,7 +28,7 @@ amplitude loop     bakline_level        degenerated detector pair on gp and gn a
                                         the reference and mirrored 48 times as a steal from ctrl,
                                         500 fF with a 2 kohm zero on the error node, steal bound from
                                         a low-V_GS diode
-band bank          bakline_bank         156 fF fixed MIM and branches of 1, 2 and 4 tracking units on
+band bank          bakline_bank         165 fF fixed MIM and branches of 1, 2 and 4 tracking units on
                                         each node, each a 109 fF MIM, a switch and a MOS capacitor,
                                         and the bank's own level reference (see ``doc/bank.rst``)
 fine tune          bakline_tune         five MIM-coupled NMOS varactors on each node, gates on vtune,
@@ -132,9 +132,10 @@ drift after calibration. The frequency falls as vtune rises.
 
 Each node carries five segments. A segment is a 305 fF MIM from the node to a channel node and an
 sg13_lv_nmos varactor (30 um by 0.3 um in 5 um fingers) with its source and drain on the channel
-node and its gate on vtune. Each channel node sits at its own level of a ladder (0 V and four
-steps of 0.135 V at 27 C), so the five C-V steps are staggered by about 0.15 V of vtune and add up
-to a nearly straight curve. A gate on vtune with the channel at a low level avoids the body effect
+node and its gate on vtune. Each channel node sits at its own level of a ladder (0 V, 0.155 V,
+0.31 V, 0.465 V and 0.70 V at 27 C), so the five C-V steps are staggered by about 0.18 V of vtune
+and add up to a nearly straight curve. The top step is the widest, so that at ff_cold, where the
+window reaches 1.02 V, the top segment still turns inside it. A gate on vtune with the channel at a low level avoids the body effect
 that puts an NMOS with its source and drain on vtune out of reach of the supply.
 
 The ladder carries a PTAT current from a weak-inversion beta multiplier. Its levels are resistor
@@ -155,7 +156,7 @@ When en rises, the tank's common mode falls by about 0.14 V, and the MIMs carry 
 channel nodes. A switch on each channel node holds it at its level while en is low and for about
 19 ns after en rises (200 kohm and 100 fF, then three inverters). A 6 kohm rppd behind each switch
 keeps the RF across the switch small, so the switch does not rectify it. The ladder runs at about
-120 uA through 1.25 kohm steps, so the charge that the switches pass into it at enable settles
+110 uA through steps of 1.4 kohm and 2.1 kohm, so the charge that the switches pass into it at enable settles
 within a few nanoseconds.
 
 The rows of the fine tune are in ``signoff/bakline.toml``. The bench ``tune`` steps vtune at code 4

@@ -563,7 +563,8 @@ on the built circuit.
      - The planned segments swing 34 fF to 38 fF from 0.55 V to 0.3 V against 46 fF, so tune_up is
        1.36% to 1.80%, and kvco_ratio is 3.9 at ss_cold.
      - high
-     - Five segments of 305 fF MIM and 30 um varactors at 0.135 V ladder steps.
+     - Five segments of 305 fF MIM and 30 um varactors at ladder steps of 0.155 V and a top step
+       of 0.235 V.
      - tune bench: tune_up 3.13% and 3.75%, kvco_ratio 1.38 and 2.00 at tt and ss_cold.
    * - T5
      - On the RF card the planned tune costs 278 uS to 331 uS per node at 0.55 V and up to 494 uS

@@ -418,5 +418,16 @@ Fine tune: run time
 
 The first tune had seven segments a node at 0.11 V steps. osc at tt took 113 s against 68 s with
 the tune replaced by a fixed capacitor (two runs side by side on the same machine), which would
-have taken the CI run well over its 20 minutes. Five segments at 0.135 V steps give a curve that
-is still smooth (kvco_ratio 1.38 at tt) with 30% fewer devices.
+have taken the CI run well over its 20 minutes. Five segments give a curve that is still smooth
+with 30% fewer devices. The whole run still takes about 29 minutes (``signoff/pending``).
+
+Fine tune: a flat curve at the top of the window at ff_cold
+-----------------------------------------------------------
+
+With equal ladder steps of 0.135 V, kvco_ratio read 69.6 at ff_cold in the second ``.ci/run``: the
+window reaches 1.02 V at 1.32 V, but the PTAT ladder is lowest at -20 C and the ff threshold is low,
+so every segment had turned by about 0.85 V and K_VCO fell to 14 MHz/V between 0.93 V and 1.02 V.
+The steps are now 0.155 V with a top step of 0.235 V (27 C). On the tune alone (``tune_card``) the
+ratio of the capacitance slopes over the window went from 34.6 to 2.17 at ff_cold, with 1.42 at tt,
+1.92 at ss_cold and 1.40 at ss_hot. The tune's capacitance at 0.55 V fell by 8 fF to 13 fF, and the
+fixed MIM grew from 5.2 um to 5.5 um to keep code 4 centred.

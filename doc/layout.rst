@@ -209,7 +209,7 @@ Results
 The fine tune took most of the fixed MIM's place in the node, so the unit was recentred: its MIM is
 9.75 um square and its MOS capacitor 21.7 um in seven 3.1 um fingers (``doc/bank.rst``, Tracking).
 The unit pitch grew from 11.4 um to 11.7 um, because the larger MIM's Metal5 plate is over 10 um
-wide and needs 0.6 um to its neighbour (``layout/rules.py``), and the fixed MIM is 5.2 um long and
+wide and needs 0.6 um to its neighbour (``layout/rules.py``), and the fixed MIM is 5.5 um long and
 sits 1 um above the top unit for the same reason. With that unit, ``signoff run
 signoff/bakline_bank.toml`` passes DRC and LVS, and Magic's netlist holds 680.0 fF of wiring in the
 whole cell, 14.9 fF on each tank node and 11.4 fF, 20.9 fF and 35.6 fF on the plates of the 1, 2

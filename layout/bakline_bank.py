@@ -82,7 +82,7 @@ GATE_TRACKS = {2: [0.0], 1: [-0.8, 0.8], 0: [-1.6, 1.6]}
 SPINE_X = MOSCAP_X + 6.01
 HEAD_Y = -2.33
 FIXED_Y = 7 * PITCH + 1.0
-FIXED_L = 5.2
+FIXED_L = 5.5
 PLATE_STACKS = (1, 5, 9)
 
 

@@ -6,21 +6,21 @@ Vdefault0 chan_d0 0 dc 0 ac 1
 Xrf0 chan_r0 vtune chan_r0 0 sg13_lv_nmos w=30u l=0.3u ng=6 rfmode=1
 Vrf0 chan_r0 0 dc 0 ac 1
 Xdefault1 chan_d1 vtune chan_d1 0 sg13_lv_nmos w=30u l=0.3u ng=6
-Vdefault1 chan_d1 0 dc 0.135 ac 1
+Vdefault1 chan_d1 0 dc 0.155 ac 1
 Xrf1 chan_r1 vtune chan_r1 0 sg13_lv_nmos w=30u l=0.3u ng=6 rfmode=1
-Vrf1 chan_r1 0 dc 0.135 ac 1
+Vrf1 chan_r1 0 dc 0.155 ac 1
 Xdefault2 chan_d2 vtune chan_d2 0 sg13_lv_nmos w=30u l=0.3u ng=6
-Vdefault2 chan_d2 0 dc 0.27 ac 1
+Vdefault2 chan_d2 0 dc 0.31 ac 1
 Xrf2 chan_r2 vtune chan_r2 0 sg13_lv_nmos w=30u l=0.3u ng=6 rfmode=1
-Vrf2 chan_r2 0 dc 0.27 ac 1
+Vrf2 chan_r2 0 dc 0.31 ac 1
 Xdefault3 chan_d3 vtune chan_d3 0 sg13_lv_nmos w=30u l=0.3u ng=6
-Vdefault3 chan_d3 0 dc 0.405 ac 1
+Vdefault3 chan_d3 0 dc 0.465 ac 1
 Xrf3 chan_r3 vtune chan_r3 0 sg13_lv_nmos w=30u l=0.3u ng=6 rfmode=1
-Vrf3 chan_r3 0 dc 0.405 ac 1
+Vrf3 chan_r3 0 dc 0.465 ac 1
 Xdefault4 chan_d4 vtune chan_d4 0 sg13_lv_nmos w=30u l=0.3u ng=6
-Vdefault4 chan_d4 0 dc 0.54 ac 1
+Vdefault4 chan_d4 0 dc 0.7 ac 1
 Xrf4 chan_r4 vtune chan_r4 0 sg13_lv_nmos w=30u l=0.3u ng=6 rfmode=1
-Vrf4 chan_r4 0 dc 0.54 ac 1
+Vrf4 chan_r4 0 dc 0.7 ac 1
 
 * supply and vtune
 Vdd vdd 0 {vdd}
@@ -28,7 +28,7 @@ Vtune vtune 0 0.55
 
 .control
 set num_threads=1
-echo "vtune, then capacitance in fF at channel levels 0, 0.135, 0.27, 0.405 and 0.54 V, default card | RF card"
+echo "vtune, then capacitance in fF at channel levels 0, 0.155, 0.31, 0.465 and 0.7 V, default card | RF card"
 foreach level 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10
   alter vtune dc = $level
   ac lin 1 5.2e9 5.2e9
