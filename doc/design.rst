@@ -167,7 +167,33 @@ scales those curves onto the transistors' frequency at code 4 and 0.55 V, and gi
 code, K_VCO, kvco_ratio and the lock vtune. ``tune_swing`` holds the tune alone and gives its
 swing per node over the window, and the planted fault ``tune_ladder_to_vdd`` is aimed at it.
 
-TUNE_RESULTS
+The tune's rows in the ``.ci/run`` on a clean clone of commit 2860ef3 (the plateaus from
+transistors, the code, K_VCO, its ratio and the lock vtune from the small-signal curves, the FM term
+from the model, all on the schematic tune):
+
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+f at 0.55 V, code 4, GHz               5.2088   5.1305   5.1438   5.2511
+f at 0.3 V, GHz                        5.3606   5.2896   5.2749   5.4295
+f at vdd - 0.3 V, GHz                  4.9941   4.9518   5.0208   4.9624
+tune_up, % (at least 2.1)              2.91     3.10     2.55     3.40
+tune_down, % (at least 2.1)            4.12     3.48     2.39     5.50
+code picked at 0.55 V                  4        5        4        4
+lock vtune, V                          0.564    0.620    0.466    0.618
+K_VCO of that code, MHz/V              477-788  532-1006 506-703  326-912
+kvco_ratio, worst code (at most 3)     1.69     1.92     1.40     2.86
+tune_swing, fF (at least 100)          163.6    157.9    123.0    190.5
+FM term at 1 MHz, dBc/Hz               -124.1   -124.2   -122.7   -119.8
+phase noise with it, dBc/Hz            -107.5   -106.6   -105.1   -108.4
+=====================================  =======  =======  =======  =======
+
+Every binding row holds at every corner with vtune at 0.55 V in the same run, and the planted fault
+``tune_ladder_to_vdd`` is caught. The budgets that the tune misses are listed in
+``signoff/pending``: its capacitance at 0.55 V spreads by 19 fF over the corners and 55 fF over the
+16 crossings against 10 fF, it adds 12 MHz/V to 46 MHz/V of pushing against 15 MHz/V, and on the
+RF card it costs 1.30 mS to 1.63 mS per node at the top of the window against 0.36 mS (41 uS to
+55 uS on the default card, ``tune_card`` at the four corners).
 
 Design benches
 --------------
@@ -328,28 +354,32 @@ and are not used (``doc/failures.rst``). The bank's plate and level networks set
 100 ns after a step, so a stepped band within 0.02% of the cold starts would be longer than the
 eight cold starts.
 
-The ``.ci/run`` on a clean clone of commit 69afac1 took 16.1 minutes on 8 cores with an empty HOME,
-and printed the wall time of each bench run (``python3 -m bakline.times``). Runs that start side by
-side share the cores, so each time is that of a loaded machine:
+The ``.ci/run`` on a clean clone of commit 2860ef3 took 28.8 minutes on 8 cores with an empty
+HOME, against the 20 minutes of the budget (``signoff/pending``), and printed the wall time of each
+bench run (``python3 -m bakline.times``). Runs that start side by side share the cores, so each
+time is that of a loaded machine:
 
 ==================================  =====  ===============  ==========
 Bench                               Runs   Longest run, s   Sum, s
 ==================================  =====  ===============  ==========
-band (two groups a corner)          4      623              2438
-push                                4      208              790
-model                               4      199              756
-iref_step                           4      187              608
-osc (four corners, 12 samples)      16     123              1331
-lowq                                1      67               67
-level_rest (30 samples, 2 corners)  60     1.4              39
-buffer                              4      2.4              8.6
+band (four groups a corner)         4      796              3137
+push                                4      585              2299
+osc (four corners, 12 samples)      16     198              2325
+iref_step                           4      356              1327
+model                               4      239              938
+tune                                4      225              877
+lowq                                1      118              118
+level_rest (30 samples, 2 corners)  60     0.8              33
+buffer, tune_swing                  8      3.4              17
 fault coupling_cap_unit             1      3.5              3.5
+fault tune_ladder_to_vdd            1      5.4              5.4
 fault bank_bits_swapped             1      14               14
-fault core_gate_to_drain            1      10               10
-bank_steps, core_gain, tail_mirror  12     1.6              8
+fault core_gate_to_drain            1      10.5             10.5
+bank_steps, core_gain, tail_mirror  12     0.9              6
 ==================================  =====  ===============  ==========
 
-``make`` took 81 s, pytest 21 s, and the sign-off of ``signoff/bakline.toml`` 775 s of the
-remaining 882 s. By core count alone, a machine of 2 cores would take about four times as long for
-the sign-off, about 52 minutes, inside CI's 120 minutes. That is an estimate; no run was made on
-2 cores.
+``make test`` took 1727 s, pytest 25 s and the sign-off of ``signoff/bakline.toml`` 1483 s of its
+spec check. The fine tune's 67 devices add about 65% to every macro transient (osc at tt ran 221 s
+against 133 s with the tune replaced by a capacitor, side by side on a loaded machine). By core
+count alone a machine of 2 cores would take about four times as long for the sign-off, about
+1.9 hours, near CI's 120 minutes. That is an estimate; no run was made on 2 cores.

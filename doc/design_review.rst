@@ -408,9 +408,9 @@ built circuit showed.
        biased from a vss-referenced ladder that follows a threshold replica (or a PMOS sits in its
        own well on vtune). Frequency falls as vtune rises.
      - ``tune_cv`` (one segment at each ladder level, both cards) puts the middle of the
-       transitions at 0.35 V to 0.93 V at tt, 0.42 V to 0.99 V at ss_cold and 0.33 V to 0.91 V at
-       ff_cold with the levels of 27 C. The tune bench meets tune_up, tune_down, kvco_ratio and
-       tune_lock at tt and ss_cold (``signoff sim``) and in ``.ci/run``.
+       transitions at 0.35 V, 0.52 V, 0.69 V, 0.85 V and above 1.0 V at tt, and 0.42 V to above
+       1.0 V at ss_cold, with the levels of 27 C. The tune bench meets tune_up, tune_down,
+       kvco_ratio and tune_lock at every corner in the ``.ci/run`` of commit 2860ef3.
    * - R37
      - The tune leaves 100 fF to 125 fF in the node at 0.55 V in place of fixed MIM, and it moves
        with about a quarter of the MIM corner, so r spreads by about 0.9% more between the passive
@@ -423,7 +423,7 @@ built circuit showed.
        ff_cold, because the node's MIM share fell. The unit's MOS capacitor was cut to about its
        MIM (21.7 um) and the MIM grew to 9.85 um (later trimmed to 9.75 um), which brought the ratio of r between ss_hot and
        ff_cold from 1.083 to 1.064 (``bank_compare`` on the merged extraction). The tune's own
-       capacitance at 0.55 V spreads by 25 fF over the corners and 62 fF over the 16 crossings
+       capacitance at 0.55 V spreads by 19 fF over the corners and 55 fF over the 16 crossings
        (``tune_swing``), against the 10 fF allowed, so that part stays open
        (``signoff/pending``).
    * - R38
@@ -434,8 +434,8 @@ built circuit showed.
      - Rows tune_up and tune_down of at least 2.1% each way from 0.55 V inside the window, about
        6% and 140 fF per node in all at ss, K_VCO near 475 MHz/V.
      - Five segments of 305 fF MIM and 30 um varactors swing 117 fF to 206 fF per node over the
-       window. The tune bench at code 4 gives tune_up 3.13% and tune_down 4.54% at tt, 3.75% and
-       3.28% at ss_cold (``signoff sim``), and every corner in ``.ci/run``.
+       window. The tune bench at code 4 gives tune_up 2.55% to 3.40% and tune_down 2.39% to 5.50%
+       over the corners (``.ci/run`` of commit 2860ef3).
    * - R39
      - 90 macro transients of 3.7 minutes fill 8 cores for 41 minutes, and the locked rows alone
        need about 2,180 ns of macro transients.
@@ -450,7 +450,7 @@ built circuit showed.
      - medium
      - Judge the tune's loss and its capacitance at 0.55 V on the RF card as well, choose the
        finger width for both budgets, and include the tune in ``core_ac`` at code 0.
-     - ``tune_card`` gives 43 uS to 57 uS per node on the default card and 1.38 mS to 1.69 mS at
+     - ``tune_card`` gives 41 uS to 55 uS per node on the default card and 1.30 mS to 1.63 mS at
        the top of the window on the RF card, with 5 um fingers, against 0.36 mS. The RF card's loss
        stays open (``signoff/pending``). ``core_ac`` includes the tune.
 
@@ -556,23 +556,24 @@ on the built circuit.
      - high
      - A start-up that turns off once the reference runs, and 4 um and 8 um devices in the
        reference. The ladder still moves 7% over the supply range.
-     - ``push``: 89.5 MHz/V at tt and 144.4 MHz/V at ss_cold against 76.6 and 108.8 without the
-       tune, so 35.6 MHz/V comes from the tune (``signoff/pending``); cascodes in the reference are
-       the next step.
+     - ``push`` in ``.ci/run``: 88.5, 142.8, 134.2 and 70.6 MHz/V against 76.6, 108.8, 87.8 and
+       56.2 MHz/V before the tune, so 12 MHz/V to 46 MHz/V comes from the tune
+       (``signoff/pending``); cascodes in the reference are the next step.
    * - T4
      - The planned segments swing 34 fF to 38 fF from 0.55 V to 0.3 V against 46 fF, so tune_up is
        1.36% to 1.80%, and kvco_ratio is 3.9 at ss_cold.
      - high
      - Five segments of 305 fF MIM and 30 um varactors at ladder steps of 0.155 V and a top step
        of 0.235 V.
-     - tune bench: tune_up 3.13% and 3.75%, kvco_ratio 1.38 and 2.00 at tt and ss_cold.
+     - tune bench in ``.ci/run``: tune_up 2.55% at least (ss_hot), kvco_ratio 2.86 at most
+       (ff_cold), after the ladder's steps were widened (``doc/failures.rst``).
    * - T5
      - On the RF card the planned tune costs 278 uS to 331 uS per node at 0.55 V and up to 494 uS
        at vdd - 0.2 V, against 0.36 mS.
      - medium
      - None found within the range that T4 needs: 5 um fingers give the best Q of 1, 5 and 10 um,
        and 0.2 um length trades Q for C-V ratio.
-     - ``tune_card``: 1.38 mS to 1.69 mS at the top of the window with the built segments
+     - ``tune_card``: 1.30 mS to 1.63 mS at the top of the window with the built segments
        (``signoff/pending``).
    * - T6
      - The pair's bulk is on vss, so its I-V is not odd, and a 0.15 V swing on the channel moves it
