@@ -154,7 +154,7 @@ against its replica's noise, and a 1 pF MIM holds vtune against the varactors' e
 
 When en rises, the tank's common mode falls by about 0.14 V, and the MIMs carry that step onto the
 channel nodes. A switch on each channel node holds it at its level while en is low and for about
-19 ns after en rises (200 kohm and 100 fF, then three inverters). A 6 kohm rppd behind each switch
+11 ns after en rises (110 kohm and 100 fF, then three inverters). A 6 kohm rppd behind each switch
 keeps the RF across the switch small, so the switch does not rectify it. The ladder runs at about
 110 uA through steps of 1.4 kohm and 2.1 kohm, so the charge that the switches pass into it at enable settles
 within a few nanoseconds.

@@ -597,6 +597,6 @@ on the built circuit.
 
 Building the tune found more than the review did. The tank's common mode falls by about 0.14 V when
 en rises and the MIMs carry that step onto the channel nodes, which put osc 1.6% below the model.
-The channels are now held at their levels until about 19 ns after en, the ladder runs at about
+The channels are now held at their levels until about 11 ns after en, the ladder runs at about
 120 uA, and the model drives the tune on its own (``doc/failures.rst``). The tune also added 65%
 to the time of every macro transient, which five segments instead of seven reduced.

@@ -398,9 +398,11 @@ The model's drive runs saw a step of their own, from the operating point to the 
 mode.
 
 Three changes mend it. A switch on every channel node holds it at its level while en is low and
-for about 19 ns after en rises, so the tune gained the pin en. The ladder carries about 120 uA
-through 1.25 kohm steps, because at 12 uA the charge that the switches passed into it pulled its top
-level down by 0.2 V for more than 40 ns. A 6 kohm rppd sits behind each switch, because a switch
+for about 11 ns after en rises, so the tune gained the pin en. The ladder carries about 110 uA
+through steps of about 1.4 kohm, because at 12 uA the charge that the switches passed into it pulled
+its top level down by 0.2 V for more than 40 ns. The switches first released at about 19 ns, and the
+switches' loss going away moved the amplitude so late that push did not settle within its 30 ns
+(2.2% to 7.0% over the last 5 ns at the four corners), so they now release at about 11 ns. A 6 kohm rppd sits behind each switch, because a switch
 on the channel node rectified the RF swing and left the channels 18 mV to 44 mV above their levels.
 In the model, the fine tune is driven on its own (``tb/model_tune_drive.sp``), its channel nodes at
 their levels, and its admittance is added to that of the rest of the node. model_agreement is
