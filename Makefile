@@ -81,6 +81,8 @@ design-benches: $(STAMP) extract
 	$(SIGNOFF) sim $(CONFIG) enable --corner ss_cold,ss_hot --out build/enable
 	$(SIGNOFF) sim $(CONFIG) tune_cv --corner tt,ss_cold,ss_hot,ff_cold --out build/tune_cv
 	$(SIGNOFF) sim $(CONFIG) tune_card --corner tt,ss_cold,ss_hot,ff_cold --out build/tune_card
+	$(SIGNOFF) sim $(CONFIG) power_up --corner tt,ss_cold,ss_hot,ff_cold --out build/power_up
+	$(SIGNOFF) sim $(CONFIG) band_change --corner tt,ss_cold,ss_hot,ff_cold --out build/band_change
 
 # Run osc, band and each block's shortest bench once at the crossings; the results go in doc/design.rst.
 # A row missed at a crossing does not stop the others, since rows such as freq_typ hold at tt only
@@ -93,12 +95,14 @@ crossings: $(STAMP) extract
 	-$(SIGNOFF) sim crossings/bakline_bank.toml bank_steps --corner $(CROSSINGS) --samples 0 --out build/crossings/bank_steps
 	-$(SIGNOFF) sim crossings/bakline.toml tune_swing --corner $(CROSSINGS) --samples 0 --out build/crossings/tune_swing
 
-# Run the small-signal band and tune benches at all 16 crossings of process, passives, temperature
-# and supply; the results go in doc/bank.rst and doc/design.rst
+# Run the small-signal band and tune benches and the start-up waits at all 16 crossings of process,
+# passives, temperature and supply; the results go in doc/bank.rst and doc/design.rst
 SIXTEEN := ss_cold,ss_hot,ff_cold,$(CROSSINGS),ss_hot_high,ss_bcs_cold_high,ss_bcs_hot_high,ff_cold_low,ff_hot,ff_wcs_cold_low,ff_wcs_hot_low,ff_wcs_hot
 sixteen: $(STAMP) extract
 	-$(SIGNOFF) sim crossings/sixteen.toml tune_swing --corner $(SIXTEEN) --samples 0 --out build/sixteen/tune_swing
 	-$(SIGNOFF) sim crossings/sixteen.toml bank_compare --corner $(SIXTEEN) --samples 0 --out build/sixteen/bank_compare
+	-$(SIGNOFF) sim crossings/sixteen.toml power_up --corner $(SIXTEEN) --samples 0 --out build/sixteen/power_up
+	-$(SIGNOFF) sim crossings/sixteen.toml band_change --corner $(SIXTEEN) --samples 0 --out build/sixteen/band_change
 
 # Draw the datasheet figures and write its results table from the whole sign-off run
 datasheet: $(STAMP)

@@ -66,13 +66,29 @@ Loads                          50 ohm on each output
 Band code                      the code nearest 5.20 GHz, chosen once per part (code 4 at tt)
 =============================  ===================================================================
 
-To start the oscillator, set the band code, let iref flow, and raise en. The amplitude reaches 90%
-of its final value within the start-up time in the results. Note that it overshoots on the way,
-because the amplitude loop is slower than the growth: in the osc runs of the results, the
-differential swing peaks at 1.01 V at tt (4.6 ns) and 0.68 V at ss_hot (7.1 ns) before the loop
-brings it down to 0.49 V and 0.42 V. Allow for that swing in whatever the outputs drive during
-the first 20 ns. To pick the band code, hold vtune at its band-selection level, step through the
-codes and keep the one nearest 5.20 GHz. The codes are 2.8% apart. Then hand vtune to the PLL.
+To start the oscillator, set the band code, let iref flow, and raise en. After the supply rises,
+the fine tune's bias takes up to 75 us to reach its level, and the frequency runs high until then
+(failing at tt, code 4, with en tied high and a 1 ns supply ramp). Select the band code no sooner
+than 75 us after the supply is up. That wait comes from the design bench ``power_up``, the macro
+with en low after a 1 ns supply ramp (extracted core, tail mirror and bank, schematic fine tune):
+the top of the tune's ladder comes within 20 mV of its level after 47.7 us at ss_cold, the slowest
+of the four corners, and after 74.3 us at ff with wcs passives, 85 C and 1.08 V, the slowest of the
+16 crossings. The amplitude reaches 90% of its final value within the start-up time in the
+results. Note that it overshoots on the way, because the amplitude loop is slower than the growth:
+in the osc runs of the results, the differential swing peaks at 1.01 V at tt (4.6 ns) and 0.68 V
+at ss_hot (7.1 ns) before the loop brings it down to 0.49 V and 0.42 V. Allow for that swing in
+whatever the outputs drive during the first 20 ns.
+
+To pick the band code, hold vtune at its band-selection level, step through the codes and keep the
+one nearest 5.20 GHz. Change the code with en low, wait 0.5 us, then raise en and read the
+frequency after the start-up time. A code read too soon after a change runs high, because the
+branch that a cleared bit switches in engages only as its plate discharges through 40 kohm. The design bench
+``band_change`` steps the code from 4 to 3 with en low, which toggles every bit, and the bank's
+plates and level reference come within 10 mV of their final values 486 ns after the change at
+ss_cold, the slowest of the four corners and of the 16 crossings. The codes are 2.8% apart. At
+ss_hot the top step, from code 6 to code 7, lies within the start-to-start spread of 3% and fails
+in some starts, because each code keeps what its start-up leaves on the fine tune's channel nodes.
+Then hand vtune to the PLL.
 
 Results
 -------

@@ -257,6 +257,30 @@ The enable toggle bench (``tb/enable.sp``, run before the fine tune and not run 
 4.96 ns at ss_hot and, after en has been low
 for 8 ns, in 5.04 ns (4.06 ns and 4.04 ns at ss_cold).
 
+Two benches give the waits of the datasheet's start sequence, with the unit MIM at 9.75 um. Both
+hold the macro with its line and loads and en low. ``power_up`` raises the supply and iref from
+zero in 1 ns with no initial condition and runs 200 us at band code 4. ``band_change`` starts from
+the operating point at code 4 and steps the code to 3 at 10 ns, which toggles every bit, then runs
+2 us. Each settling time is the last time that the node lies at least the stated margin from its
+value at the end of the run.
+
+=========================================================  =======  =======  =======  =======
+Figure                                                     tt       ss_cold  ss_hot   ff_cold
+=========================================================  =======  =======  =======  =======
+tune ladder top (bias4), V                                 0.697    0.545    0.804    0.604
+bias4 within 20 mV, us after the ramp                      37.2     47.7     34.6     39.4
+top pseudo-resistor gate over bias4 within 20 mV, us       15.5     45.7     32.0     20.0
+bank level within 20 mV, us                                0.57     0.79     0.73     0.45
+code 4 to 3: bank plates and level within 10 mV, ns        358      486      406      295
+code 4 to 3: dip of the bank level, V                      0.310    0.291    0.312    0.298
+=========================================================  =======  =======  =======  =======
+
+The tune's reference is slow because its mirror gate carries the gates of the 1920 um ladder mirror
+and is charged by about a microampere. At the 16 crossings (``make sixteen``) bias4 takes longest
+at ff with wcs passives, 85 C and 1.08 V (74.3 us) and with bcs passives at 85 C and 1.08 V (69.9
+us), and the code change takes longest at ss_cold (486 ns). The plate that a cleared bit switches
+in discharges last, through its 40 kohm pull.
+
 The band bank's own figures are in ``doc/bank.rst``.
 
 Crossings

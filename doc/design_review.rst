@@ -600,3 +600,25 @@ en rises and the MIMs carry that step onto the channel nodes, which put osc 1.6%
 The channels are now held at their levels until about 11 ns after en, the ladder runs at about
 120 uA, and the model drives the tune on its own (``doc/failures.rst``). The tune also added 65%
 to the time of every macro transient, which five segments instead of seven reduced.
+
+Review of the start sequence
+----------------------------
+
+Transients of the signed-off macro from a 1 ns supply ramp, across a band-code change and from six
+noise starts at ss_hot, run outside the benches, found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R46
+     - The datasheet gave no wait after power-up or after a code change, and band_step at ss_hot
+       exceeds 3% in some starts.
+     - medium
+     - The datasheet gives both waits and the spread.
+     - ``power_up`` and ``band_change``, 75 us and 0.5 us.

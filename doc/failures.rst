@@ -433,3 +433,47 @@ The steps are now 0.155 V with a top step of 0.235 V (27 C). On the tune alone (
 ratio of the capacitance slopes over the window went from 34.6 to 2.17 at ff_cold, with 1.42 at tt,
 1.92 at ss_cold and 1.40 at ss_hot. The tune's capacitance at 0.55 V fell by 8 fF to 13 fF, and the
 fixed MIM grew from 5.2 um to 5.5 um to keep code 4 centred.
+
+Start sequence: the fine tune's bias after power-up
+---------------------------------------------------
+
+The datasheet gave no wait between the supply and band selection. With en tied to vdd through
+1 kohm and a 1 ns supply ramp, the macro at tt, code 4, ran at 5.363 GHz over 30 ns to 40 ns after the ramp, 2.96%
+above osc's 5.2092 GHz (one scratch transient with the extracted core, tail mirror and bank and the
+schematic tune), so a code picked then misses band_error once the bias settles. The tune's PTAT
+reference starts from a pull-up of a few nA, and its mirror gate carries the gates of the 1920 um
+by 8 um ladder mirror, which about a microampere charges. With en low, the top of the ladder comes
+within 20 mV of its level 47.7 us after the ramp at ss_cold and 74.3 us at ff with wcs passives,
+85 C and 1.08 V (``power_up`` at the four corners and the 16 crossings).
+
+The datasheet now asks for 75 us between the supply and band selection. No faster start was tried.
+Once started, the ladder mirror's gate still settles through the reference's own diode at about a
+microampere, which by estimate takes microseconds for that gate area, so a stronger start-up alone
+would not bring the wait down to the start-up time.
+
+Band selection: a code read too soon after a change
+---------------------------------------------------
+
+The datasheet gave no wait after a code change. With the oscillator running at tt, a change from
+code 4 to code 3 first ran near code 7, 10.9% above code 3, 45 ns to 50 ns after the change, and
+was still 0.22% above it after 185 ns (runs outside the benches, not repeated here). The branch that
+a cleared bit switches in engages only as its plate discharges through its 40 kohm pull, and the
+bank's level reference dips by about 0.3 V while the plates of the set bits charge from it. With en
+low, the plates and the level come within 10 mV of their final values 486 ns after the change at
+ss_cold, the slowest of the four corners and the 16 crossings (``band_change``).
+
+The datasheet now asks you to change the code with en low and wait 0.5 us before raising en.
+
+band_step at ss_hot from start to start
+---------------------------------------
+
+The sign-off run of 2860ef3 gave band_step 2.950% at ss_hot, but the top step, from code 6 to code
+7, moves from start to start, because each code keeps what its start-up leaves on the fine tune's
+channel nodes. Five starts from the tank's thermal noise at ss_hot, measured over 25 ns to 30 ns,
+gave 2.910% to 2.996%, and one measured over 50 ns to 60 ns gave 3.074% (runs outside the benches,
+with Magic's shared diffusion areas counted once as in the finger merge, not repeated here).
+``band`` runs one seeded start a code, so it cannot see the spread.
+
+No circuit change was made, since band_step is already listed unmet at ss_cold_high
+(``signoff/pending``). The README, the datasheet and the pending list say that ss_hot fails in some
+starts.

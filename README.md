@@ -58,7 +58,7 @@ curves of that run.
 | band_error (%) | at most 1.5 | 0.18 | 1.26 | 1.03 | 0.99 | met |
 | band_above (%) | at least 8 | 8.46 | 8.59 | 8.75 | 8.12 | met |
 | band_below (%) | at least 8 | 8.76 | 8.88 | 9.26 | 8.52 | met |
-| band_step (%) | at most 3 | 2.873 | 2.922 | 2.950 | 2.759 | met |
+| band_step (%) | at most 3 | 2.873 | 2.922 | 2.950 | 2.759 | met in this run, fails in some starts at ss_hot |
 | pushing (MHz/V) | at most 150 | 88.5 | 142.8 | 134.2 | 70.6 | met |
 | iref_step_overshoot (%) | at most 25 | 1.5 | 1.0 | 2.6 | 4.6 | met |
 | line_q, line_z0_ohm, line_swf | 4.9 to 5.1, 49 to 51, 2.16 to 2.24 | 5.00, 50.46, 2.210 | | | | met |
@@ -120,10 +120,10 @@ parallel fingers into build/merged, the netlists that every configuration simula
 measures LU.b and the wide-metal spacing rules on them (`layout/rules.py`), and `make plot` renders
 them for the documents. `make design-benches` runs the benches that carry no row (core loop gain and headroom,
 bank branches and the tracking comparison, the bank's level start-up, enable toggled, one tune
-segment's C-V and the tune on both model cards).
-`make crossings` runs osc, band and each block's own bench once at the crossings of the
+segment's C-V, the tune on both model cards, and the waits after power-up and after a band-code
+change). `make crossings` runs osc, band and each block's own bench once at the crossings of the
 specification's ranges (`crossings/`, outside CI), and `make sixteen` runs the small-signal band and
-tune benches at all 16 crossings. `make lines` regenerates the two line ladders.
+tune benches and the two waits at all 16 crossings. `make lines` regenerates the two line ladders.
 
 ## Sign-off
 
