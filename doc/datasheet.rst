@@ -80,15 +80,15 @@ at ss_hot (7.1 ns) before the loop brings it down to 0.49 V and 0.42 V. Allow fo
 whatever the outputs drive during the first 20 ns.
 
 To pick the band code, hold vtune at its band-selection level, step through the codes and keep the
-one nearest 5.20 GHz. Change the code with en low, wait 0.5 us, then raise en and read the
-frequency after the start-up time. A code read too soon after a change runs high, because the
-branch that a cleared bit switches in engages only as its plate discharges through 40 kohm. The design bench
+one nearest 5.20 GHz. Change the code with en low, wait 0.5 us, then raise en and read the frequency
+after the start-up time. A code read too soon after a change runs high, because the branch that a
+cleared bit switches in engages only as its plate discharges through 40 kohm. The design bench
 ``band_change`` steps the code from 4 to 3 with en low, which toggles every bit, and the bank's
 plates and level reference come within 10 mV of their final values 486 ns after the change at
 ss_cold, the slowest of the four corners and of the 16 crossings. The codes are 2.8% apart. At
-ss_hot the top step, from code 6 to code 7, lies within the start-to-start spread of 3% and fails
-in some starts, because each code keeps what its start-up leaves on the fine tune's channel nodes.
-Then hand vtune to the PLL.
+ss_hot the top step, from code 6 to code 7, lies within the start-to-start spread of 3% and fails in
+some starts, because each code keeps what its start-up leaves on the fine tune's channel nodes. Then
+hand vtune to the PLL.
 
 Results
 -------

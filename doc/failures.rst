@@ -437,14 +437,15 @@ fixed MIM grew from 5.2 um to 5.5 um to keep code 4 centred.
 Start sequence: the fine tune's bias after power-up
 ---------------------------------------------------
 
-The datasheet gave no wait between the supply and band selection. With en tied to vdd through
-1 kohm and a 1 ns supply ramp, the macro at tt, code 4, ran at 5.363 GHz over 30 ns to 40 ns after the ramp, 2.96%
-above osc's 5.2092 GHz (one scratch transient with the extracted core, tail mirror and bank and the
-schematic tune), so a code picked then misses band_error once the bias settles. The tune's PTAT
-reference starts from a pull-up of a few nA, and its mirror gate carries the gates of the 1920 um
-by 8 um ladder mirror, which about a microampere charges. With en low, the top of the ladder comes
-within 20 mV of its level 47.7 us after the ramp at ss_cold and 74.3 us at ff with wcs passives,
-85 C and 1.08 V (``power_up`` at the four corners and the 16 crossings).
+The datasheet gave no wait between the supply and band selection. With en tied to vdd through 1 kohm
+and a 1 ns supply ramp, the macro at tt, code 4, ran at 5.363 GHz over 30 ns to 40 ns after the
+ramp, 2.96% above osc's 5.2092 GHz (one scratch transient with the extracted core, tail mirror and
+bank and the schematic tune), so a selection then would pick a code about one step too low, which
+misses band_error once the bias settles. The tune's PTAT reference starts from a pull-up of a few
+nA, and its mirror gate carries the gates of the 1920 um by 8 um ladder mirror, which about a
+microampere charges. With en low, the top of the ladder comes within 20 mV of its level 47.7 us
+after the ramp at ss_cold and 74.3 us at ff with wcs passives, 85 C and 1.08 V (``power_up`` at the
+four corners and the 16 crossings).
 
 The datasheet now asks for 75 us between the supply and band selection. No faster start was tried.
 Once started, the ladder mirror's gate still settles through the reference's own diode at about a
